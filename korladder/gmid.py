@@ -13,7 +13,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 8.0)
+LENGTHS_UM = (0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
 WIDTH_UM = 10.0
 COLUMNS = ("l_um", "vgs", "id_per_um", "gm_id", "gm_gds", "ft_hz", "vth", "vdsat", "cgg_per_um")
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
