@@ -1,0 +1,94 @@
+"""End-point INL and DNL of a full code sweep.
+
+The sweep file holds one row per code, as ngspice's wrdata writes it: the swept
+code and the output voltage. Every code from 0 to 1023 must be present once and
+in order; anything else is an error, since a partial sweep would hide the
+codes that matter most.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+CODES = 1024
+
+
+class SweepError(ValueError):
+    """The sweep file is missing, short, out of order or unreadable."""
+
+
+def read_sweep(path, codes=CODES):
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: no sweep file")
+    volts = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise SweepError(f"{path}:{number}: expected code and voltage, got {line!r}")
+        try:
+            code, volt = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise SweepError(f"{path}:{number}: not a number in {line!r}") from None
+        if abs(code - len(volts)) > 1e-6:
+            raise SweepError(f"{path}:{number}: code {code:g} where {len(volts)} was due")
+        volts.append(volt)
+    if len(volts) != codes:
+        raise SweepError(f"{path}: {len(volts)} codes, {codes} expected")
+    return volts
+
+
+def endpoint(volts):
+    """INL, DNL and steps in LSB against the line through the first and last codes."""
+    last = len(volts) - 1
+    lsb = (volts[last] - volts[0]) / last
+    if lsb <= 0:
+        raise SweepError("the output does not rise from the first code to the last")
+    inl = [(v - (volts[0] + k * lsb)) / lsb for k, v in enumerate(volts)]
+    steps = [(b - a) / lsb for a, b in zip(volts, volts[1:])]
+    dnl = [s - 1.0 for s in steps]
+    return {"lsb": lsb, "inl": inl, "dnl": dnl, "steps": steps}
+
+
+def worst(values):
+    """Index and value of the largest magnitude; the first such index on a tie."""
+    index = max(range(len(values)), key=lambda i: abs(values[i]))
+    return index, values[index]
+
+
+def figures(volts):
+    result = endpoint(volts)
+    inl_code, inl = worst(result["inl"])
+    dnl_code, dnl = worst(result["dnl"])
+    step_code = min(range(len(result["steps"])), key=lambda i: result["steps"][i])
+    return {
+        "lsb_mv": result["lsb"] * 1e3,
+        "inl_max_lsb": abs(inl),
+        "inl_code": inl_code,
+        "dnl_max_lsb": abs(dnl),
+        "dnl_code": dnl_code + 1,
+        "step_min_lsb": result["steps"][step_code],
+        "step_min_code": step_code + 1,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sweep", nargs="?", help="wrdata file; default $SIGNOFF_DIR/linearity.dat")
+    args = parser.parse_args(argv)
+    path = args.sweep or Path(os.environ.get("SIGNOFF_DIR", ".")) / "linearity.dat"
+    try:
+        result = figures(read_sweep(path))
+    except SweepError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

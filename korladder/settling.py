@@ -1,0 +1,96 @@
+"""Settling time of the full-scale steps of a transient.
+
+The waveform file holds time and output voltage, as ngspice's wrdata writes
+it. Each step is given by the time its code changes and the end of its hold;
+the final value is the output averaged over the last part of the hold, and the
+settling time is the last moment the output lies outside the band around it.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+
+class WaveformError(ValueError):
+    """The waveform file is missing, short, garbled or does not cover a step."""
+
+
+def read_waveform(path):
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no waveform file")
+    times, volts = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise WaveformError(f"{path}:{number}: expected time and voltage, got {line!r}")
+        try:
+            t, v = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number in {line!r}") from None
+        if times and t < times[-1]:
+            raise WaveformError(f"{path}:{number}: time runs backwards")
+        times.append(t)
+        volts.append(v)
+    if len(times) < 2:
+        raise WaveformError(f"{path}: too few points")
+    return times, volts
+
+
+def settling_time(times, volts, start, end, band, final_window=0.1):
+    """Seconds from start until the output stays within band of its final value.
+
+    The final value is the mean over the last final_window share of the hold.
+    A step whose hold is not covered by the waveform is an error.
+    """
+    if start < times[0] or end > times[-1] or end <= start:
+        raise WaveformError(f"the waveform ({times[0]:g} to {times[-1]:g} s) does not cover {start:g} to {end:g} s")
+    tail_start = end - final_window * (end - start)
+    tail = [v for t, v in zip(times, volts) if tail_start <= t <= end]
+    if not tail:
+        raise WaveformError("no points in the final window")
+    final = sum(tail) / len(tail)
+    last_out = start
+    for t, v in zip(times, volts):
+        if start <= t <= end and abs(v - final) > band:
+            last_out = t
+    return last_out - start, final
+
+
+def step_figures(times, volts, rise, fall, band):
+    """Rise and fall are (start, end) pairs; returns both times and the worse."""
+    rise_time, rise_final = settling_time(times, volts, *rise, band)
+    fall_time, fall_final = settling_time(times, volts, *fall, band)
+    if rise_final <= fall_final:
+        raise WaveformError("the rising step does not end above the falling one")
+    return {
+        "settle_rise_ns": rise_time * 1e9,
+        "settle_fall_ns": fall_time * 1e9,
+        "full_scale_ns": max(rise_time, fall_time) * 1e9,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waveform", nargs="?", help="wrdata file; default $SIGNOFF_DIR/settle.dat")
+    parser.add_argument("--rise", nargs=2, type=float, default=(1e-6, 4e-6), metavar=("START", "END"))
+    parser.add_argument("--fall", nargs=2, type=float, default=(4e-6, 7e-6), metavar=("START", "END"))
+    parser.add_argument("--band", type=float, default=0.5e-3, help="volts, 0.5 LSB")
+    args = parser.parse_args(argv)
+    path = args.waveform or Path(os.environ.get("SIGNOFF_DIR", ".")) / "settle.dat"
+    try:
+        times, volts = read_waveform(path)
+        result = step_figures(times, volts, args.rise, args.fall, args.band)
+    except WaveformError as error:
+        print(f"settling: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
