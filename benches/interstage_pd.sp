@@ -1,0 +1,20 @@
+interstage buffer current with en low
+.options method=gear reltol=1e-4
+
+VDD avdd 0 {vdd}
+VEN en 0 0
+VENB enb 0 {vdd}
+IB ibias 0 0
+VIN inp 0 1.424
+XDUT inp out out ibias en enb avdd 0 buffer_interstage
+RL out ret 32k
+VRET ret 0 1.392
+CL out 0 1.5p
+
+.control
+tran 10n 5u
+meas tran ipd avg i(vdd) from=4u to=5u
+let pd_na = -ipd*1e9
+echo "pd_current_na = $&pd_na"
+.endc
+.end

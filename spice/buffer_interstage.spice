@@ -1,0 +1,55 @@
+* Interstage buffer: two-stage Miller follower with PMOS input
+.subckt buffer_interstage inp inn out ibias en enb avdd vss
+
+* BIAS
+XMB pb pb avdd avdd sg13_hv_pmos w=28u l=4u ng=2 ; 5 uA diode at gm/ID 8
+XSB pb enb ibias avdd sg13_hv_pmos w=10u l=1u ng=1
+XPU pb en avdd avdd sg13_hv_pmos w=2u l=1u ng=1
+XMC vcn pb avdd avdd sg13_hv_pmos w=28u l=4u ng=2 ; 1 unit, 5 uA
+XCB vcn vcn vss vss sg13_hv_nmos w=2.5u l=10u ng=1 ; about 0.4 V across the load
+
+* TAIL
+XMT tail pb avdd avdd sg13_hv_pmos w=448u l=4u ng=16 ; 16 units, 80 uA
+
+* INPUT PAIR
+* Each side is eight parallel instances so that the kit's per-instance dL draw
+* averages as it would over a common-centroid array. The wells go to avdd, and the
+* body effect lifts the pair's source by about 0.8 V, which keeps the pair
+* saturated above the load's gate at 0.400 V input.
+XM1a n1 inp tail avdd sg13_hv_pmos w=125u l=2u ng=5 ; 8 x 125 um: W*L 2000 um2
+XM1b n1 inp tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM1c n1 inp tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM1d n1 inp tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM1e n1 inp tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM1f n1 inp tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM1g n1 inp tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM1h n1 inp tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM2a dm inn tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM2b dm inn tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM2c dm inn tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM2d dm inn tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM2e dm inn tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM2f dm inn tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM2g dm inn tail avdd sg13_hv_pmos w=125u l=2u ng=5
+XM2h dm inn tail avdd sg13_hv_pmos w=125u l=2u ng=5
+
+* MIRROR LOAD
+* Wide-swing cascode: the bare load lost about 10 dB of A0 at ff_hot.
+XM3 sm dm vss vss sg13_hv_nmos w=32u l=10u ng=2 ; gm/ID 4, W*L 320 um2
+XM4 s1 dm vss vss sg13_hv_nmos w=32u l=10u ng=2
+XM3C dm vcn sm vss sg13_hv_nmos w=44u l=1u ng=2 ; gm/ID 12
+XM4C n1 vcn s1 vss sg13_hv_nmos w=44u l=1u ng=2
+
+* SECOND STAGE
+XM5 out n1 vss vss sg13_hv_nmos w=48u l=1u ng=4 ; 70 uA at gm/ID 10
+XM6 out pb avdd avdd sg13_hv_pmos w=392u l=4u ng=14 ; 14 units, 70 uA
+
+* COMPENSATION
+XRZ n1 nz vss rppd w=2u l=15u ; about 2 kOhm, a little above 1/gm5, so a lead zero sits near 2 x GBW
+XCC nz out cap_cmim w=120u l=120u
+
+* POWER-DOWN PARKING
+XND dm enb vss vss sg13_hv_nmos w=1u l=1u ng=1
+XNO n1 enb vss vss sg13_hv_nmos w=1u l=1u ng=1
+XNC vcn enb vss vss sg13_hv_nmos w=1u l=1u ng=1
+.ends buffer_interstage
