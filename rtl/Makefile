@@ -1,0 +1,39 @@
+ROOT      := $(abspath $(CURDIR)/..)
+COSIM_DIR := $(ROOT)/build/cosim
+WORK_DIR  := $(COSIM_DIR)/sequencer_cosim.work
+SOURCES   := $(CURDIR)/sequencer_cosim.sv $(CURDIR)/sequencer.sv
+NGSPICE   ?= ngspice
+TB_DIR    := $(ROOT)/build/work/sequencer/tb
+TB_SEEDS  := 1 7 42 1234 99991
+
+.PHONY: cosim lint synth tb clean
+
+cosim: $(COSIM_DIR)/sequencer_cosim.so
+
+# vlnggen names the library after the first source ending in ".v", so the
+# .sv sources leave it as ".so" and it is renamed here.
+$(COSIM_DIR)/sequencer_cosim.so: $(SOURCES)
+	rm -rf $(WORK_DIR)
+	mkdir -p $(WORK_DIR)
+	cd $(WORK_DIR) && $(NGSPICE) vlnggen -- --top-module sequencer_cosim -Wall $(SOURCES) </dev/null
+	test -f $(WORK_DIR)/.so
+	mv $(WORK_DIR)/.so $@
+
+lint:
+	verilator --lint-only -Wall --top-module sequencer_cosim $(SOURCES)
+
+synth:
+	yosys -p "read_slang $(CURDIR)/sequencer.sv; synth -top sequencer; check -assert; select -assert-none t:\$$_DLATCH* t:\$$_SR_*; stat"
+
+# Every seed starts the registers from its own random state.
+tb:
+	rm -rf $(TB_DIR)
+	verilator --binary --timing -Wall --top-module tb_sequencer --Mdir $(TB_DIR) \
+	  -o tb_sequencer $(CURDIR)/tb_sequencer.sv $(CURDIR)/sequencer.sv
+	for seed in $(TB_SEEDS); do \
+	  echo "seed = $$seed"; \
+	  $(TB_DIR)/tb_sequencer +verilator+rand+reset+2 +verilator+seed+$$seed || exit 1; \
+	done
+
+clean:
+	rm -rf $(WORK_DIR) $(TB_DIR) $(COSIM_DIR)/sequencer_cosim.so

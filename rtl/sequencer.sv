@@ -1,0 +1,114 @@
+// Wake-up sequencer and code register of the DAC.
+
+module sequencer #(
+    parameter int BUFFER_CYCLES = 8,
+    parameter int READY_CYCLES  = 36
+) (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       dvdd_ok,
+    input  logic       bias_ok,
+    input  logic [9:0] code,
+    output logic [9:0] code_q,
+    output logic       bias_en,
+    output logic       buf_en,
+    output logic       ready
+);
+
+  localparam int CountWidth = $clog2(READY_CYCLES + 1);
+
+  typedef enum logic [1:0] {
+    WAIT_BIAS,
+    WAIT_BUFFER,
+    WAIT_READY,
+    RUNNING
+  } state_t;
+
+  logic                  reset_request_n;
+  logic [1:0]            enable_sync;
+  logic                  reset_n;
+  logic [1:0]            bias_sync;
+  logic                  bias_ok_sync;
+  state_t                state;
+  logic [CountWidth-1:0] count;
+  logic                  code_hold;
+
+  // RESET SYNCHRONISER
+  // Doubles as the EN synchroniser. Its output clears every other register, so
+  // they all leave reset together just after a clock edge and never on one.
+  assign reset_request_n = en & dvdd_ok;
+
+  always_ff @(posedge clk or negedge reset_request_n) begin
+    if (!reset_request_n) enable_sync <= 2'b00;
+    else                  enable_sync <= {enable_sync[0], 1'b1};
+  end
+
+  assign reset_n = enable_sync[1];
+  assign bias_en = enable_sync[1];
+
+  // BIAS_OK SYNCHRONISER
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) bias_sync <= 2'b00;
+    else          bias_sync <= {bias_sync[0], bias_ok};
+  end
+
+  assign bias_ok_sync = bias_sync[1];
+
+  // WAKE-UP COUNTER
+  // The counter starts on the first edge that sees bias_ok_sync high, so
+  // buf_en rises BUFFER_CYCLES periods after bias_ok_sync and ready
+  // READY_CYCLES periods after buf_en.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state  <= WAIT_BIAS;
+      count  <= '0;
+      buf_en <= 1'b0;
+      ready  <= 1'b0;
+    end else if (!bias_ok_sync) begin
+      state  <= WAIT_BIAS;
+      count  <= '0;
+      buf_en <= 1'b0;
+      ready  <= 1'b0;
+    end else begin
+      case (state)
+        WAIT_BIAS: begin
+          state <= WAIT_BUFFER;
+          count <= CountWidth'(1);
+        end
+
+        WAIT_BUFFER: begin
+          if (count == CountWidth'(BUFFER_CYCLES - 1)) begin
+            state  <= WAIT_READY;
+            count  <= '0;
+            buf_en <= 1'b1;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        WAIT_READY: begin
+          if (count == CountWidth'(READY_CYCLES - 1)) begin
+            state <= RUNNING;
+            count <= '0;
+            ready <= 1'b1;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        RUNNING: ;
+      endcase
+    end
+  end
+
+  // CODE REGISTER
+  // The code holds from buf_en rising until ready has risen, so ready always
+  // vouches for the code the buffers were settling to.
+  assign code_hold = buf_en & ~ready;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)        code_q <= '0;
+    else if (!code_hold) code_q <= code;
+  end
+
+endmodule
