@@ -1,9 +1,10 @@
 """End-point INL and DNL of a full code sweep.
 
-The sweep file holds one row per code, as ngspice's wrdata writes it: the swept
-code and the output voltage. Every code from 0 to 1023 must be present once and
-in order; anything else is an error, since a partial sweep would hide the
-codes that matter most.
+The sweep file holds one row per point, as ngspice's wrdata writes it: the swept
+index and the output voltage. Every index from 0 to 1023 must be present once
+and in order; anything else is an error, since a partial sweep would hide the
+codes that matter most. A sweep taken in Gray order applies code i ^ (i >> 1)
+at index i.
 """
 
 import argparse
@@ -18,7 +19,12 @@ class SweepError(ValueError):
     """The sweep file is missing, short, out of order or unreadable."""
 
 
-def read_sweep(path, codes=CODES):
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def read_sweep(path, codes=CODES, gray_order=False):
+    """Output voltages indexed by code."""
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path}: no sweep file")
@@ -34,11 +40,16 @@ def read_sweep(path, codes=CODES):
         except ValueError:
             raise SweepError(f"{path}:{number}: not a number in {line!r}") from None
         if abs(code - len(volts)) > 1e-6:
-            raise SweepError(f"{path}:{number}: code {code:g} where {len(volts)} was due")
+            raise SweepError(f"{path}:{number}: index {code:g} where {len(volts)} was due")
         volts.append(volt)
     if len(volts) != codes:
         raise SweepError(f"{path}: {len(volts)} codes, {codes} expected")
-    return volts
+    if not gray_order:
+        return volts
+    by_code = [0.0] * codes
+    for index, volt in enumerate(volts):
+        by_code[gray(index)] = volt
+    return by_code
 
 
 def endpoint(volts):
@@ -78,10 +89,11 @@ def figures(volts):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sweep", nargs="?", help="wrdata file; default $SIGNOFF_DIR/linearity.dat")
+    parser.add_argument("--gray", action="store_true", help="the sweep applied code i ^ (i >> 1) at index i")
     args = parser.parse_args(argv)
     path = args.sweep or Path(os.environ.get("SIGNOFF_DIR", ".")) / "linearity.dat"
     try:
-        result = figures(read_sweep(path))
+        result = figures(read_sweep(path, gray_order=args.gray))
     except SweepError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

@@ -100,3 +100,17 @@ def test_command_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "inl_max_lsb = 0.64" in out
     assert "dnl_max_lsb = 0.02" in out
+
+
+def test_gray_order_is_undone(tmp_path):
+    volts = two_step(0.64e-3, tap=5)
+    path = tmp_path / "gray.dat"
+    path.write_text("".join(f"{i} {volts[linearity.gray(i)]:.9f}\n" for i in range(1024)))
+    assert linearity.read_sweep(path, gray_order=True) == pytest.approx(volts, abs=1e-9)
+    assert linearity.figures(linearity.read_sweep(path, gray_order=True))["inl_code"] == 160
+    assert linearity.figures(linearity.read_sweep(path))["inl_max_lsb"] > 100
+
+
+def test_gray_code_is_a_permutation():
+    assert sorted(linearity.gray(i) for i in range(1024)) == list(range(1024))
+    assert [linearity.gray(i) for i in range(4)] == [0, 1, 3, 2]

@@ -1,0 +1,44 @@
+korladder full-scale settling, code 0 to 1023 and back
+.include $ROOT/spice/fine_core.spice
+.include $ROOT/spice/korladder.spice
+
+* SUPPLIES AND REFERENCES
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vreftop reftop_source 0 1.424
+Rreftop reftop_source reftop 20
+Creftop reftop 0 10p
+Vrefbot refbot_source 0 0.400
+Rrefbot refbot_source refbot 20
+Crefbot refbot 0 10p
+
+* CODE
+* Every bit rises at 1 us and falls at 4 us with 1 ns edges through 1 kOhm.
+Vcode code_source 0 pwl(0 0 1u 0 1.001u {dvdd} 4u {dvdd} 4.001u 0)
+Rq0 code_source q0 1k
+Rq1 code_source q1 1k
+Rq2 code_source q2 1k
+Rq3 code_source q3 1k
+Rq4 code_source q4 1k
+Rq5 code_source q5 1k
+Rq6 code_source q6 1k
+Rq7 code_source q7 1k
+Rq8 code_source q8 1k
+Rq9 code_source q9 1k
+Rbias_en dvdd bias_en 1k
+Rbuf_en dvdd buf_en 1k
+
+* DAC
+Xdac q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en buf_en bias_ok dvdd_ok reftop refbot vout avdd dvdd 0 korladder
+Cload vout 0 2p
+Cbias_ok bias_ok 0 5f
+Cdvdd_ok dvdd_ok 0 5f
+
+.options method=gear reltol=1e-4
+.control
+save v(vout)
+tran 1n 7u 0 2n
+linearize v(vout)
+wrdata settle.dat v(vout)
+.endc
+.end
