@@ -1,5 +1,6 @@
 korladder power-down current and output
 .include $ROOT/spice/fine_core.spice
+.include $ROOT/spice/dac_core.spice
 .include $ROOT/spice/korladder.spice
 
 * Three copies, each powered up from AVDD = 0 over 1 us:

@@ -1,5 +1,6 @@
 korladder full-scale settling, code 0 to 1023 and back
 .include $ROOT/spice/fine_core.spice
+.include $ROOT/spice/dac_core.spice
 .include $ROOT/spice/korladder.spice
 
 * SUPPLIES AND REFERENCES
