@@ -4,8 +4,10 @@ korladder full-scale settling, code 0 to 1023 and back
 .include $ROOT/spice/korladder.spice
 
 * SUPPLIES AND REFERENCES
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+* Supplies ramp over 1 us, since an operating point with the latches and
+* the bias core at full supply does not converge.
+Vavdd avdd 0 pwl(0 0 1u {vdd})
+Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 Vreftop reftop_source 0 1.424
 Rreftop reftop_source reftop 20
 Creftop reftop 0 10p
@@ -14,8 +16,8 @@ Rrefbot refbot_source refbot 20
 Crefbot refbot 0 10p
 
 * CODE
-* Every bit rises at 1 us and falls at 4 us with 1 ns edges through 1 kOhm.
-Vcode code_source 0 pwl(0 0 1u 0 1.001u {dvdd} 4u {dvdd} 4.001u 0)
+* Every bit rises at 4 us and falls at 7 us with 1 ns edges through 1 kOhm.
+Vcode code_source 0 pwl(0 0 4u 0 4.001u {dvdd} 7u {dvdd} 7.001u 0)
 Rq0 code_source q0 1k
 Rq1 code_source q1 1k
 Rq2 code_source q2 1k
@@ -38,7 +40,7 @@ Cdvdd_ok dvdd_ok 0 5f
 .options method=gear reltol=1e-4
 .control
 save v(vout)
-tran 1n 7u 0 2n
+tran 1n 10u 0 2n
 linearize v(vout)
 wrdata settle.dat v(vout)
 .endc

@@ -76,8 +76,8 @@ def step_figures(times, volts, rise, fall, band):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?", help="wrdata file; default $SIGNOFF_DIR/settle.dat")
-    parser.add_argument("--rise", nargs=2, type=float, default=(1e-6, 4e-6), metavar=("START", "END"))
-    parser.add_argument("--fall", nargs=2, type=float, default=(4e-6, 7e-6), metavar=("START", "END"))
+    parser.add_argument("--rise", nargs=2, type=float, default=(4e-6, 7e-6), metavar=("START", "END"))
+    parser.add_argument("--fall", nargs=2, type=float, default=(7e-6, 10e-6), metavar=("START", "END"))
     parser.add_argument("--band", type=float, default=0.5e-3, help="volts, 0.5 LSB")
     args = parser.parse_args(argv)
     path = args.waveform or Path(os.environ.get("SIGNOFF_DIR", ".")) / "settle.dat"

@@ -3,19 +3,20 @@
 
 * CODE SHIFTERS
 * q[4:0] is the fine code f and q[9:5] the coarse code c.
-XLf0 q0 f0 f0b vss dvdd avdd vss level_shifter
-XLf1 q1 f1 f1b vss dvdd avdd vss level_shifter
-XLf2 q2 f2 f2b vss dvdd avdd vss level_shifter
-XLf3 q3 f3 f3b vss dvdd avdd vss level_shifter
-XLf4 q4 f4 f4b vss dvdd avdd vss level_shifter
-XLc0 q5 c0 c0b vss dvdd avdd vss level_shifter
-XLc1 q6 c1 c1b vss dvdd avdd vss level_shifter
-XLc2 q7 c2 c2b vss dvdd avdd vss level_shifter
-XLc3 q8 c3 c3b vss dvdd avdd vss level_shifter
-XLc4 q9 c4 c4b vss dvdd avdd vss level_shifter
+XLf0 q0 f0 f0b hold dvdd avdd vss level_shifter
+XLf1 q1 f1 f1b hold dvdd avdd vss level_shifter
+XLf2 q2 f2 f2b hold dvdd avdd vss level_shifter
+XLf3 q3 f3 f3b hold dvdd avdd vss level_shifter
+XLf4 q4 f4 f4b hold dvdd avdd vss level_shifter
+XLc0 q5 c0 c0b hold dvdd avdd vss level_shifter
+XLc1 q6 c1 c1b hold dvdd avdd vss level_shifter
+XLc2 q7 c2 c2b hold dvdd avdd vss level_shifter
+XLc3 q8 c3 c3b hold dvdd avdd vss level_shifter
+XLc4 q9 c4 c4b hold dvdd avdd vss level_shifter
 
 * ENABLES
-* Both enable latches are held off while DVDD is absent, so they power up off.
+* Every latch is held off while DVDD is absent: the enables so that nothing
+* wakes, and the code latches so that none rests mid-rail and conducts.
 XLbias bias_en bias_on bias_onb hold dvdd avdd vss level_shifter
 XLbuf buf_en buf_on buf_onb hold dvdd avdd vss level_shifter
 Xmonitor dvdd hold dvdd_ok avdd vss dvdd_monitor
