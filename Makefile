@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build gmid cosim regular pytest signoff test sim clean
+.PHONY: all build gmid cosim regular pytest signoff test sim ramp clean
 
 all: build
 
@@ -40,3 +40,9 @@ sim: build
 
 clean:
 	rm -rf build
+
+# Longer runs outside CI; their results are recorded in runs/
+ramp: build
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim runs/long.toml ramp --corner $$corner | tee runs/ramp_$$corner.txt; \
+	done

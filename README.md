@@ -1,0 +1,90 @@
+# korladder
+
+korladder is a 10-bit, 1 MS/s setpoint DAC for the on-die droop detectors of a
+processor or accelerator, on IHP SG13G2. It sets the trip level of a supply
+comparator, so its main figures are DNL, INL and wake-up time. The analog core
+runs on AVDD (3.0 to 3.6 V) with sg13_hv devices and rppd resistors, the
+sequencer on DVDD (1.2 V), over -40 to 125 C.
+
+The DAC is a buffered two-step resistor string. A 32-unit coarse string between
+REFBOT (0.400 V) and REFTOP (1.424 V) gives an adjacent tap pair through odd
+and even transmission-gate trees. Two matched interstage buffers force that
+pair across a 32-unit fine string, and a fine tree and an output buffer drive
+VOUT into 2 pF. At each coarse boundary one buffer keeps its tap and the fine
+code reverses, so DNL there is only the buffers' offset difference over 32.
+One LSB is 1.0 mV.
+
+```
+ CODE[9:0] EN CLK (DVDD)                       bias_ok, dvdd_ok
+      |     |   |                      +---------------------------+
+   +--v-----v---v--+  code_q, bias_en, buf_en   +-------------+----+
+   |   sequencer   |--------------------------->| 12 level shifters | dvdd_monitor
+   +-------+-------+                            +--+----------+-----+
+           | READY                                 | c[4:0]   | f[4:0]
+ REFTOP -+ coarse_string (32 x 250 Ohm) +- REFBOT |          |
+      tree_odd <----------------------------------+          |
+         |         tree_even <-----------------------+       |
+   +-----v---------------v-----------------+                  |
+   | fine_core: buffer_interstage x2       |                  |
+   |   n32 o--- fine_string (32 x 1 kOhm) ---o n0             |
+   +---------------------+-----------------+                  |
+                         | n0..n32                            |
+                     tree_fine <------------------------------+
+                         |
+                   buffer_output ---> VOUT (2 pF)      bias ---> three buffers
+```
+
+| Block | File | Content |
+|---|---|---|
+| coarse_string, fine_string | spice/*_string.spice | rppd units with end dummies, written by tools/regular.py |
+| tree_even, tree_odd, tree_fine | spice/tree_*.spice | transmission-gate trees, written by tools/regular.py |
+| buffer_interstage | spice/buffer_interstage.spice | two-stage Miller follower, PMOS input, 2000 um2 pair |
+| buffer_output | spice/buffer_output.spice | two-stage Miller follower with the VOUT pull-down |
+| bias | spice/bias.spice | beta multiplier with start-up, power-down and bias_ok (core current and AVDD detector) |
+| level_shifter, dvdd_monitor | spice/*.spice | DVDD-to-AVDD latches, held off while DVDD is absent |
+| fine_core, dac_core, korladder | spice/*.spice | the levels above the leaf blocks |
+| sequencer | rtl/sequencer.sv | synchronisers, code register, wake-up counters |
+
+## Results
+
+Every figure is from `signoff run signoff/korladder.toml` on the schematic
+(junction areas from the kit, estimated wire loads), first whole run of
+2026-12-23; linearity rows are the worst of 20 fixed-seed mismatch samples.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| DNL (LSB) | 0.5 | 0.034 | 0.033 | 0.038 | met |
+| End-point INL (LSB) | 1.5 | 0.77 | 0.74 | 0.90 | met |
+| Smallest step (LSB) | > 0 | 0.966 | 0.967 | 0.962 | met |
+| Full-scale settling (ns) | 1000 | 723 | 1114 | 413 | pending at ss_cold |
+| Wake-up (us) | 3.0 | 2.60 | 3.75 | 2.50 | pending at ss_cold |
+| READY margin (ns) | > 0 | 29 | < -1000 | 305 | pending at ss_cold |
+| Phase margin, even / odd / output (deg) | 55 | 90 / 90 / 77 | 92 / 92 / 80 | 84 / 84 / 74 | met |
+| Bias start-up (ns) | 500 | 323 | 344 | 308 | met |
+| Power-down current (nA) | 200 | | | 153 | met |
+| Power-down output (mV) | 1 | 0.0004 | | 0.004 | met |
+| Active current (uA) | 600 | 503 | | | met |
+| Code error, whole circuit (LSB) | 1.0 | 0.04 | 7.5 | 0.23 | met at tt, pending at ss_cold |
+
+The model, the sequencer's signoff benches and its flow are not built yet; see
+signoff/pending, which CI prints. The 20 Ohm reference sources cost about
+2.6 mV at each end, a gain error that the end-point rows do not see.
+
+One linearity sweep (1024 codes, one sample) takes 18 s at tt
+(`signoff sim signoff/korladder.toml linearity --corner tt --samples 0`). The
+whole `signoff run` took 24.5 minutes on 8 cores.
+
+## Use
+
+Two commands do all the set-up on a fresh machine of this project's kind:
+
+    make sim     # the whole circuit with its sequencer at typical
+    make test    # pytest, then signoff run on each configuration in signoff/
+
+`make test` is what `.ci/run` calls. `make ramp` runs the whole circuit on a
+100 us AVDD ramp with EN high at each corner and records it in runs/.
+
+The project needs `signoff`, the sign-off command of this machine, besides
+ngspice, Verilator and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of
+SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending
+list.
