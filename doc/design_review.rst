@@ -95,7 +95,7 @@ the bench or test of this project that covers it. Figures come from
      - serious
      - The code register holds from buf_en rising until READY has risen.
      - ``top`` second wake (CODE moves to 1023 about a cycle before READY);
-       ``make -C rtl tb`` hold-window checks.
+       ``sequencer`` bench hold-window checks.
    * - S2
      - Slow AVDD ramp with EN high: bias_ok at about 1.5 V lets READY rise
        before the buffers have headroom for code 1023.
@@ -119,5 +119,6 @@ the bench or test of this project that covers it. Figures come from
      - dvdd_ok from the monitor (low while DVDD or AVDD is absent) joins EN in
        the sequencer's asynchronous clear, released through the reset
        synchroniser.
-     - ``make -C rtl tb`` power-up from random register states (five
-       seeds); the Icarus reset test is pending.
+     - ``sequencer`` bench: the Verilator testbench powers up from random
+       register states (five seeds), and the Icarus reset test holds EN high
+       with dvdd_ok low and counts unknown outputs.

@@ -3,10 +3,11 @@ COSIM_DIR := $(ROOT)/build/cosim
 WORK_DIR  := $(COSIM_DIR)/sequencer_cosim.work
 SOURCES   := $(CURDIR)/sequencer_cosim.sv $(CURDIR)/sequencer.sv
 NGSPICE   ?= ngspice
-TB_DIR    := $(ROOT)/build/work/sequencer/tb
+TB_DIR    := $(ROOT)/build/sequencer_tb
 TB_SEEDS  := 1 7 42 1234 99991
+RESET_DIR := $(ROOT)/build/sequencer_reset
 
-.PHONY: cosim lint synth tb clean
+.PHONY: cosim lint synth tb reset clean
 
 cosim: $(COSIM_DIR)/sequencer_cosim.so
 
@@ -35,5 +36,11 @@ tb:
 	  $(TB_DIR)/tb_sequencer +verilator+rand+reset+2 +verilator+seed+$$seed || exit 1; \
 	done
 
+# Icarus starts every register unknown, which the reset must clear.
+reset:
+	mkdir -p $(RESET_DIR)
+	iverilog -g2012 -o $(RESET_DIR)/tb_reset $(CURDIR)/tb_reset.sv $(CURDIR)/sequencer.sv
+	vvp -n $(RESET_DIR)/tb_reset
+
 clean:
-	rm -rf $(WORK_DIR) $(TB_DIR) $(COSIM_DIR)/sequencer_cosim.so
+	rm -rf $(WORK_DIR) $(TB_DIR) $(RESET_DIR) $(COSIM_DIR)/sequencer_cosim.so

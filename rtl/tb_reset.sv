@@ -1,0 +1,63 @@
+// Reset test of the sequencer: no output may be unknown once reset is applied.
+
+`timescale 1ns / 1ps
+
+module tb_reset;
+
+  logic       clk = 1'b0;
+  logic       en;
+  logic       dvdd_ok;
+  logic       bias_ok;
+  logic [9:0] code;
+  logic [9:0] code_q;
+  logic       bias_en;
+  logic       buf_en;
+  logic       ready;
+  int         unknown = 0;
+
+  sequencer dut (.*);
+
+  always #25 clk = ~clk;
+
+  task automatic check(input string when);
+    logic [12:0] outputs;
+    outputs = {code_q, bias_en, buf_en, ready};
+    for (int i = 0; i < 13; i++) begin
+      if ($isunknown(outputs[i])) begin
+        unknown++;
+        $display("unknown output bit %0d %s", i, when);
+      end
+    end
+  endtask
+
+  initial begin
+    // POWER-ON RESET WITH EN HIGH
+    en      = 1'b1;
+    dvdd_ok = 1'b0;
+    bias_ok = 1'bx;
+    code    = 10'bx;
+    #1 check("with dvdd_ok low");
+    #200 check("after four cycles with dvdd_ok low");
+
+    // EN LOW
+    dvdd_ok = 1'b1;
+    en      = 1'b0;
+    #1 check("with en low");
+
+    // RELEASE AND WAKE
+    bias_ok = 1'b0;
+    code    = 10'd1023;
+    #100 en = 1'b1;
+    #300 bias_ok = 1'b1;
+    repeat (60) @(posedge clk);
+    #1 check("after wake-up");
+    if (!ready) begin
+      unknown++;
+      $display("ready did not rise after wake-up");
+    end
+
+    $display("unknown_outputs = %0d", unknown);
+    $finish;
+  end
+
+endmodule

@@ -65,8 +65,9 @@ Every figure is from `signoff run signoff/korladder.toml` on the schematic
 | Power-down output (mV) | 1 | 0.0004 | | 0.004 | met |
 | Active current (uA) | 600 | 503 | | | met |
 | Code error, whole circuit (LSB) | 1.0 | 0.04 | 7.5 | 0.23 | met at tt, pending at ss_cold |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
 
-The model, the sequencer's signoff benches and its flow are not built yet; see
+The model and the sequencer's flow are not built yet; see
 signoff/pending, which CI prints. The 20 Ohm reference sources cost about
 2.6 mV at each end, a gain error that the end-point rows do not see.
 
