@@ -12,6 +12,8 @@ import os
 import sys
 from pathlib import Path
 
+from korladder.wrdata import read_pairs
+
 CODES = 1024
 
 
@@ -25,22 +27,10 @@ def gray(index):
 
 def read_sweep(path, codes=CODES, gray_order=False):
     """Output voltages indexed by code."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path}: no sweep file")
     volts = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise SweepError(f"{path}:{number}: expected code and voltage, got {line!r}")
-        try:
-            code, volt = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise SweepError(f"{path}:{number}: not a number in {line!r}") from None
-        if abs(code - len(volts)) > 1e-6:
-            raise SweepError(f"{path}:{number}: index {code:g} where {len(volts)} was due")
+    for number, index, volt in read_pairs(path, SweepError, "sweep"):
+        if abs(index - len(volts)) > 1e-6:
+            raise SweepError(f"{path}:{number}: index {index:g} where {len(volts)} was due")
         volts.append(volt)
     if len(volts) != codes:
         raise SweepError(f"{path}: {len(volts)} codes, {codes} expected")

@@ -11,26 +11,16 @@ import os
 import sys
 from pathlib import Path
 
+from korladder.wrdata import read_pairs
+
 
 class WaveformError(ValueError):
     """The waveform file is missing, short, garbled or does not cover a step."""
 
 
 def read_waveform(path):
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no waveform file")
     times, volts = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise WaveformError(f"{path}:{number}: expected time and voltage, got {line!r}")
-        try:
-            t, v = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a number in {line!r}") from None
+    for number, t, v in read_pairs(path, WaveformError, "waveform"):
         if times and t < times[-1]:
             raise WaveformError(f"{path}:{number}: time runs backwards")
         times.append(t)

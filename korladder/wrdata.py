@@ -1,0 +1,22 @@
+"""Reading ngspice's wrdata files of one swept vector."""
+
+from pathlib import Path
+
+
+def read_pairs(path, error, what):
+    """(x, y) rows of a two-column wrdata file; error is the exception to raise."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no {what} file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise error(f"{path}:{number}: expected two columns, got {line!r}")
+        try:
+            rows.append((number, float(fields[0]), float(fields[1])))
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in {line!r}") from None
+    return rows
