@@ -102,8 +102,9 @@ the bench or test of this project that covers it. Figures come from
      - serious
      - AVDD detector inside bias_ok (see R6), above the buffers' minimum
        supply and below 3.0 V at every corner.
-     - ``startup`` (bias_ok_avdd_v); a whole-circuit slow AVDD ramp is
-       pending.
+     - ``startup`` (bias_ok_avdd_v); ``make ramp`` (benches/ramp.sp). At tt
+       READY rose at AVDD 2.73 V but 279 ns before VOUT settled, so the case
+       stays open on the pending list with the wake-up excursion.
    * - S3
      - DVDD ramping with EN low: a stale enable latch turns the buffers on
        and lifts VOUT.

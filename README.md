@@ -66,9 +66,11 @@ Every figure is from `signoff run signoff/korladder.toml` on the schematic
 | Active current (uA) | 600 | 503 | | | met |
 | Code error, whole circuit (LSB) | 1.0 | 0.04 | 7.5 | 0.23 | met at tt, pending at ss_cold |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
+| Sequencer flow: routing violations, setup and hold slack (ns) | 0, > 0, > 0 | 0, 9.50, 0.098 | | | met |
 
-The model and the sequencer's flow are not built yet; see
-signoff/pending, which CI prints. The 20 Ohm reference sources cost about
+The flow figures are the worse of its slow and fast corners with a 5 % derate.
+The model and the drawn fine core are not built yet; see signoff/pending,
+which CI prints. The 20 Ohm reference sources cost about
 2.6 mV at each end, a gain error that the end-point rows do not see.
 
 One linearity sweep (1024 codes, one sample) takes 18 s at tt
