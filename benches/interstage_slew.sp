@@ -44,5 +44,13 @@ let settle_rise = (ts_rise - 201n)*1e9
 let settle_fall = (ts_fall - 1.201u)*1e9
 echo "settle_rise_ns = $&settle_rise"
 echo "settle_fall_ns = $&settle_fall"
+
+* OVERSHOOT
+meas tran vmax max v(out) from=200n to=1.2u
+meas tran vmin min v(out) from=1.2u to=2.2u
+let overshoot_rise = (vmax - vhigh)*1e3
+let overshoot_fall = (vend - vmin)*1e3
+echo "overshoot_rise_mv = $&overshoot_rise"
+echo "overshoot_fall_mv = $&overshoot_fall"
 .endc
 .end

@@ -41,15 +41,31 @@ XM3C dm vcn sm vss sg13_hv_nmos w=44u l=1u ng=2 ; gm/ID 12
 XM4C n1 vcn s1 vss sg13_hv_nmos w=44u l=1u ng=2
 
 * SECOND STAGE
-XM5 out n1 vss vss sg13_hv_nmos w=48u l=1u ng=4 ; 70 uA at gm/ID 10
-XM6 out pb avdd avdd sg13_hv_pmos w=392u l=4u ng=14 ; 14 units, 70 uA
+XM5 out n1 vss vss sg13_hv_nmos w=48u l=1u ng=4 ; 80 uA
+
+* PULL-UP
+* XM7 copies the diode-side current of the load, so XM9 carries twice its
+* quiescent current in a rising slew and none in a falling one. At wake-up it
+* stays off until the first stage conducts, and it turns off whenever out
+* rises well above inp.
+XM7 g7 dm vss vss sg13_hv_nmos w=8u l=10u ng=1 ; quarter of the load, 10 uA
+XM8 g7 g7 avdd avdd sg13_hv_pmos w=56u l=4u ng=4
+XM9 out g7 avdd avdd sg13_hv_pmos w=448u l=4u ng=16 ; 80 uA
+XP9 g7 en avdd avdd sg13_hv_pmos w=2u l=1u ng=1
 
 * COMPENSATION
-XRZ n1 nz vss rppd w=2u l=15u ; about 2 kOhm, a little above 1/gm5, so a lead zero sits near 2 x GBW
-XCC nz out cap_cmim w=120u l=120u
+* Cc returns to the cascode source s1 instead of n1. n1 then carries no Miller
+* charge and swings quickly at both ends of a slew, and no nulling resistor is
+* needed.
+XCC s1 out cap_cmim w=120u l=120u
 
 * POWER-DOWN PARKING
+* out is held at its input and s1 at vss, so Cc keeps close to its operating
+* charge. A floating s1 follows out up, and at wake-up XM4 then pulled it down
+* and dragged out to vss through Cc.
 XND dm enb vss vss sg13_hv_nmos w=1u l=1u ng=1
 XNO n1 enb vss vss sg13_hv_nmos w=1u l=1u ng=1
 XNC vcn enb vss vss sg13_hv_nmos w=1u l=1u ng=1
+XNS s1 enb vss vss sg13_hv_nmos w=1u l=1u ng=1
+XNP out enb inp vss sg13_hv_nmos w=2u l=1u ng=1
 .ends buffer_interstage

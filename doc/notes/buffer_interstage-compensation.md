@@ -13,3 +13,15 @@ The zero sits at 1/(Cc (Rz - 1/gm5)), so the difference of two quantities that m
 | 18 um | 5.49 MHz, 101 deg | 4.22 MHz, 82 deg | 8.68 MHz, 116 deg |
 
 The 15 um point keeps GBW within 4 to 6 MHz (spread 1.47) and is the chosen one. The intrinsic margin at ff_hot is 72 degrees against the 80 degree target. No length meets both targets at all three corners with an ideal 5 uA bias. The constant-gm bias scales gm5 with its own rppd, so Rz x gm5 should track better in the full circuit. That has to be shown with the bias block in place.
+
+## Cascode compensation
+
+The nulling resistor has since been removed. Cc now returns to the source s1 of the output-side cascode in the load (XM4C), which carries its current into n1. This was done for large-signal settling (see the overshoot note), and it also removes the Rz x gm5 tracking problem, since no zero has to be placed. Loop gain from interstage_ac with Cc unchanged at 120 um x 120 um:
+
+| Corner | GBW, PM (ideal source) | GBW, PM (3.2 kOhm source) |
+|---|---|---|
+| tt | 4.87 MHz, 105 deg | 4.72 MHz, 98 deg |
+| ss_cold | 5.30 MHz, 109 deg | 5.07 MHz, 100 deg |
+| ff_hot | 4.31 MHz, 101 deg | 4.23 MHz, 95 deg |
+
+GBW spread is 1.23 and the intrinsic margin at ff_hot now meets 80 degrees. These figures include the adaptive pull-up described in the slew note.

@@ -13,7 +13,8 @@ Attempts, all on interstage_dc:
 | 2 | wide-swing NMOS cascode on the load, bias diode W = 3 um | 71.2 / 72.5 dB |
 | 3 | cascode bias retuned (W = 2.5 um), second stage 35 uA | 75.0 / 76.8 dB |
 | 4 | second stage 70 uA (set by the rising slew, see the slew note) | 79.9 / 82.4 dB |
+| 5 | second stage 80 uA with the adaptive pull-up, cascode compensation | 81.2 / 84.3 dB |
 
 In attempt 2 the cascode bias left the lower load device at 0.35 V, below its 0.40 V saturation voltage. Attempt 3 had the opposite problem at ff_hot, where the second-stage gate (n1) is only 0.21 V above the cascode source. Note that n1 sits at VGS of the driver, and the driver's VGS falls faster with temperature than the long-channel bias diode's.
 
-The current figure is 79.9 dB at 0.400 V input, ff_hot, which misses the 80 dB target by 0.1 dB. A PMOS cascode on the pair would add about 6 dB, but it needs a bias that tracks the tail over the input range. It has not been tried.
+Attempt 4 missed the 80 dB target by 0.1 dB. Attempt 5 meets it with 1.2 dB to spare at 0.400 V input, ff_hot.
