@@ -23,7 +23,7 @@ the bench or test of this project that covers it. Figures come from
      - serious
      - Pair wells tied to AVDD, so the body effect lifts the pair's source by
        about 0.8 V; wide-swing NMOS cascode load. A0 at 0.400 V and ff_hot
-       is 79.9 dB against 80 dB and stays on the pending list.
+       is 81.2 dB.
      - ``interstage_dc`` (a0_low_db, a0_high_db) at every corner;
        ``linearity`` at ff_hot.
    * - R2
@@ -31,8 +31,8 @@ the bench or test of this project that covers it. Figures come from
        loop: settling 0.89 to 1.24 us against 1.0 us.
      - serious
      - First-stage current of 40 uA a side and a load sized by offset, mirror
-       pole estimated at 11 MHz; second stage raised to 70 uA for the rising
-       slew.
+       pole estimated at 11 MHz; cascode compensation and an 80 uA output
+       stage. Settling 445 to 631 ns over corners.
      - ``settle`` (worse edge judged), ``stability``.
    * - R3
      - Offset split with the pair at gm/ID 6.3 gives 0.37 mV per buffer and
@@ -54,10 +54,11 @@ the bench or test of this project that covers it. Figures come from
      - Rising slew limited by the tail against Cc plus the off device's well,
        so a model with one slew rate misses the rising edge.
      - moderate
-     - Both edges printed and the worse judged. The rising slew is in fact set
-       by the second stage's current into Cc and the load; 2.18 V/us at tt
-       against 2.5 V/us, pending. The model, with separate rates, is not
-       built yet.
+     - Both edges printed and the worse judged. The rising slew was in fact
+       set by the second stage and the Miller node's swing; cascode
+       compensation and a pull-up mirrored from the first stage bring the
+       worse full-scale settling to 631 ns at ss_cold. The model, with
+       separate rates, is not built yet.
      - ``settle`` (settle_rise_ns, settle_fall_ns), ``interstage_slew``;
        model_settle pending.
    * - R6
@@ -102,9 +103,9 @@ the bench or test of this project that covers it. Figures come from
      - serious
      - AVDD detector inside bias_ok (see R6), above the buffers' minimum
        supply and below 3.0 V at every corner.
-     - ``startup`` (bias_ok_avdd_v); ``make ramp`` (benches/ramp.sp). At tt
-       READY rose at AVDD 2.73 V but 279 ns before VOUT settled, so the case
-       stays open on the pending list with the wake-up excursion.
+     - ``startup`` (bias_ok_avdd_v); ``make ramp`` (benches/ramp.sp): at tt
+       READY rose at AVDD 2.73 V, 384 ns after VOUT settled. The other
+       corners of that run are pending.
    * - S3
      - DVDD ramping with EN low: a stale enable latch turns the buffers on
        and lifts VOUT.

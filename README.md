@@ -47,26 +47,29 @@ One LSB is 1.0 mV.
 
 ## Results
 
-Every figure is from `signoff run signoff/korladder.toml` on the schematic
-(junction areas from the kit, estimated wire loads), first whole run of
-2026-12-23; linearity rows are the worst of 20 fixed-seed mismatch samples.
+Every figure is from one `signoff run signoff/korladder.toml` on the
+schematic (junction areas from the kit, estimated wire loads) at the commit
+that added this table; linearity rows are the worst of 20 fixed-seed mismatch
+samples at each corner. Only the model row is open, so the run ends SIGNOFF
+OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| DNL (LSB) | 0.5 | 0.034 | 0.033 | 0.038 | met |
-| End-point INL (LSB) | 1.5 | 0.77 | 0.74 | 0.90 | met |
-| Smallest step (LSB) | > 0 | 0.966 | 0.967 | 0.962 | met |
-| Full-scale settling (ns) | 1000 | 723 | 1114 | 413 | pending at ss_cold |
-| Wake-up (us) | 3.0 | 2.60 | 3.75 | 2.50 | pending at ss_cold |
-| READY margin (ns) | > 0 | 29 | < -1000 | 305 | pending at ss_cold |
-| Phase margin, even / odd / output (deg) | 55 | 90 / 90 / 77 | 92 / 92 / 80 | 84 / 84 / 74 | met |
+| DNL (LSB) | 0.5 | 0.046 | 0.047 | 0.045 | met |
+| End-point INL (LSB) | 1.5 | 1.10 | 1.09 | 1.15 | met |
+| Smallest step (LSB) | > 0 | 0.958 | 0.957 | 0.958 | met |
+| Full-scale settling, worse edge (ns) | 1000 | 445 | 631 | 409 | met |
+| Wake-up (us) | 3.0 | 2.60 | 2.75 | 2.50 | met |
+| READY margin (ns) | > 0 | 552 | 294 | 705 | met |
+| Phase margin, even / odd / output (deg) | 55 | 99 / 99 / 78 | 103 / 103 / 80 | 87 / 87 / 74 | met |
 | Bias start-up (ns) | 500 | 323 | 344 | 308 | met |
-| Power-down current (nA) | 200 | | | 153 | met |
-| Power-down output (mV) | 1 | 0.0004 | | 0.004 | met |
-| Active current (uA) | 600 | 503 | | | met |
-| Code error, whole circuit (LSB) | 1.0 | 0.04 | 7.5 | 0.23 | met at tt, pending at ss_cold |
+| Power-down current (nA) | 200 | | | 161 | met |
+| Power-down output (mV) | 1 | 0.0004 | 0.0000 | 0.0037 | met |
+| Active current (uA) | 600 | 547 | | | met |
+| Code error, whole circuit (LSB) | 1.0 | 0.046 | 0.017 | 0.24 | met |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
 | Sequencer flow: routing violations, setup and hold slack (ns) | 0, > 0, > 0 | 0, 9.50, 0.098 | | | met |
+| Model against transistors, settling (%) | 15 | | | | pending, no model yet |
 
 The flow figures are the worse of its slow and fast corners with a 5 % derate.
 The model and the drawn fine core are not built yet; see signoff/pending,
@@ -75,7 +78,7 @@ which CI prints. The 20 Ohm reference sources cost about
 
 One linearity sweep (1024 codes, one sample) takes 18 s at tt
 (`signoff sim signoff/korladder.toml linearity --corner tt --samples 0`). The
-whole `signoff run` took 24.5 minutes on 8 cores.
+whole `signoff run` took 24.5 minutes on 8 cores (89 minutes of CPU).
 
 ## Use
 
