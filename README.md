@@ -78,7 +78,9 @@ which CI prints. The 20 Ohm reference sources cost about
 
 One linearity sweep (1024 codes, one sample) takes 18 s at tt
 (`signoff sim signoff/korladder.toml linearity --corner tt --samples 0`). The
-whole `signoff run` took 24.5 minutes on 8 cores (89 minutes of CPU).
+whole `signoff run` took 24.5 minutes on 8 cores (89 minutes of CPU), and
+`.ci/run` on a clean clone with an empty HOME took 29.1 minutes, most of it
+the top bench at ss_cold.
 
 ## Use
 
