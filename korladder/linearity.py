@@ -8,11 +8,10 @@ at index i.
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from korladder.wrdata import read_pairs
+from korladder.wrdata import bench_file, print_figures, read_pairs
 
 CODES = 1024
 
@@ -81,14 +80,13 @@ def main(argv=None):
     parser.add_argument("sweep", nargs="?", help="wrdata file; default $SIGNOFF_DIR/linearity.dat")
     parser.add_argument("--gray", action="store_true", help="the sweep applied code i ^ (i >> 1) at index i")
     args = parser.parse_args(argv)
-    path = args.sweep or Path(os.environ.get("SIGNOFF_DIR", ".")) / "linearity.dat"
+    path = bench_file(args.sweep, "linearity.dat")
     try:
         result = figures(read_sweep(path, gray_order=args.gray))
     except SweepError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

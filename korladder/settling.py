@@ -7,11 +7,10 @@ settling time is the last moment the output lies outside the band around it.
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from korladder.wrdata import read_pairs
+from korladder.wrdata import bench_file, print_figures, read_pairs
 
 
 class WaveformError(ValueError):
@@ -70,15 +69,14 @@ def main(argv=None):
     parser.add_argument("--fall", nargs=2, type=float, default=(7e-6, 10e-6), metavar=("START", "END"))
     parser.add_argument("--band", type=float, default=0.5e-3, help="volts, 0.5 LSB")
     args = parser.parse_args(argv)
-    path = args.waveform or Path(os.environ.get("SIGNOFF_DIR", ".")) / "settle.dat"
+    path = bench_file(args.waveform, "settle.dat")
     try:
         times, volts = read_waveform(path)
         result = step_figures(times, volts, args.rise, args.fall, args.band)
     except WaveformError as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

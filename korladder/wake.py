@@ -11,9 +11,10 @@ next changes.
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
+
+from korladder.wrdata import bench_file, print_figures
 
 BITS = 10
 NAMES = ["vout", "ready", "en"] + [f"q{k}" for k in range(BITS)]
@@ -180,15 +181,14 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=1e-6)
     parser.add_argument("--codes", required=True, help="comma-separated code list")
     args = parser.parse_args(argv)
-    path = args.waveform or Path(os.environ.get("SIGNOFF_DIR", ".")) / "top.dat"
+    path = bench_file(args.waveform, "top.dat")
     try:
         codes = [int(x) for x in args.codes.split(",")]
         result = figures(read(path), args.start, args.period, codes)
     except (WaveformError, ValueError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -1,5 +1,6 @@
 """Reading ngspice's wrdata files of one swept vector."""
 
+import os
 from pathlib import Path
 
 
@@ -20,3 +21,13 @@ def read_pairs(path, error, what):
         except ValueError:
             raise error(f"{path}:{number}: not a number in {line!r}") from None
     return rows
+
+
+def bench_file(path, name):
+    """The given file, or the bench's output of that name in $SIGNOFF_DIR."""
+    return Path(path) if path else Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+
+
+def print_figures(result):
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
