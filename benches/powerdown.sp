@@ -40,7 +40,8 @@ Xramp low_ramp low_ramp low_ramp low_ramp low_ramp low_ramp low_ramp low_ramp lo
 + low_ramp low_ramp bias_ok_ramp dvdd_ok_ramp reftop refbot vout_ramp avdd_ramp dvdd_ramp 0 korladder
 Cload_ramp vout_ramp 0 2p
 
-.options method=gear reltol=1e-4
+* KLU takes the run at ss_cold from about 18 minutes to about 2.
+.options method=gear reltol=1e-4 klu
 .control
 save i(vavdd_enlow) i(vavdd_nodvdd) i(vavdd_ramp) v(vout_enlow) v(vout_nodvdd) v(vout_ramp)
 tran 10n 110u 0 100n

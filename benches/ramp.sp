@@ -6,7 +6,8 @@ korladder whole circuit on a slow AVDD ramp with EN high
 * DVDD, CLK and EN are up from the start and CODE is 1023; AVDD ramps from 0
 * to its level in 100 us. READY must not rise until VOUT has settled, so the
 * buffers must have headroom for code 1023 by the time bias_ok lets the
-* sequencer count.
+* sequencer count. The references are applied from the start, before AVDD,
+* so the first 25 us also show what REFTOP drives into an unpowered AVDD.
 
 * SUPPLIES AND REFERENCES
 Vavdd avdd 0 pwl(0 0 100u {vdd})
@@ -42,9 +43,9 @@ Cload vout 0 2p
 Cbias_ok bias_ok 0 5f
 Cdvdd_ok dvdd_ok 0 5f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
-save v(vout) v(ready_pin) v(avdd)
+save v(vout) v(ready_pin) v(avdd) i(vreftop) i(vrefbot)
 tran 2n 110u 0 5n
 meas tran t_ready when v(ready_pin) = 0.6 rise = 1
 meas tran avdd_ready_v find v(avdd) at = t_ready
@@ -52,7 +53,11 @@ meas tran vout_final find v(vout) at = 109u
 let band = abs(v(vout) - vout_final) - 0.5m
 meas tran t_settled when band = 0 cross = last
 let ready_margin_ns = (t_ready - t_settled) * 1e9
+meas tran iref_top max i(vreftop) from=0 to=25u
+meas tran iref_bot max i(vrefbot) from=0 to=25u
+let reftop_early_ua = -1e6 * iref_top
 echo "avdd_ready_v = $&avdd_ready_v"
+echo "reftop_early_ua = $&reftop_early_ua"
 echo "ready_margin_ns = $&ready_margin_ns"
 .endc
 .end

@@ -57,10 +57,43 @@ Cbias_ok bias_ok 0 5f
 * WIRE LOAD ESTIMATES, AS IN THE TOP NETLIST
 XWineven ineven 0 cparasitic c=30f
 XWinodd inodd 0 cparasitic c=30f
-XWn0 n0 0 cparasitic c=40f
-XWn32 n32 0 cparasitic c=40f
+* n0 and n32 carry the wiring of the drawn fine core, 0.62 pF each in its
+* extraction, since the loops are broken inside the core.
+XWn0 n0 0 cparasitic c=620f
+XWn32 n32 0 cparasitic c=620f
 XWfine_out fine_out 0 cparasitic c=30f
 XWvout vout 0 cparasitic c=60f
+XWt1 t1 0 cparasitic c=20f
+XWt2 t2 0 cparasitic c=20f
+XWt3 t3 0 cparasitic c=20f
+XWt4 t4 0 cparasitic c=20f
+XWt5 t5 0 cparasitic c=20f
+XWt6 t6 0 cparasitic c=20f
+XWt7 t7 0 cparasitic c=20f
+XWt8 t8 0 cparasitic c=20f
+XWt9 t9 0 cparasitic c=20f
+XWt10 t10 0 cparasitic c=20f
+XWt11 t11 0 cparasitic c=20f
+XWt12 t12 0 cparasitic c=20f
+XWt13 t13 0 cparasitic c=20f
+XWt14 t14 0 cparasitic c=20f
+XWt15 t15 0 cparasitic c=20f
+XWt16 t16 0 cparasitic c=20f
+XWt17 t17 0 cparasitic c=20f
+XWt18 t18 0 cparasitic c=20f
+XWt19 t19 0 cparasitic c=20f
+XWt20 t20 0 cparasitic c=20f
+XWt21 t21 0 cparasitic c=20f
+XWt22 t22 0 cparasitic c=20f
+XWt23 t23 0 cparasitic c=20f
+XWt24 t24 0 cparasitic c=20f
+XWt25 t25 0 cparasitic c=20f
+XWt26 t26 0 cparasitic c=20f
+XWt27 t27 0 cparasitic c=20f
+XWt28 t28 0 cparasitic c=20f
+XWt29 t29 0 cparasitic c=20f
+XWt30 t30 0 cparasitic c=20f
+XWt31 t31 0 cparasitic c=20f
 
 * LOOP BREAKS
 Vloop_even fb_even n0 dc 0 ac 0

@@ -1,71 +1,137 @@
-bias start-up from a supply ramp and from enable
+bias start-up from a supply ramp and from enable, with the buffers' bias inputs as its load
+* One copy of the bias block with its three buffers, the enable shifters, the
+* DVDD monitor and the sequencer (one d_cosim instance a run). AVDD ramps from
+* 0 over 10 us with EN high (supply case); EN falls at 20 us and rises again
+* at 30 us with AVDD up (enable case). The buffers wake on buf_en from the
+* sequencer, eight cycles after bias_ok, so the bias core starts into the
+* off buffers' switches and then takes their bias diodes and tail gates. Each
+* buffer has its own AVDD meter.
 
-* SUPPLY RAMP WITH EN HIGH
-VA1 avdd1 0 pwl(0 0 10u {vdd})
-VD1 dvdd1 0 {dvdd}
-VEB1 enb1 0 0
-VL1 avddl1 avdd1 0
-XL11 ie1 ie1 avdd1 avdd1 sg13_hv_pmos w=4u l=4u
-XL12 io1 io1 avdd1 avdd1 sg13_hv_pmos w=4u l=4u
-XL13 iu1 iu1 avddl1 avddl1 sg13_hv_pmos w=4u l=4u
-XB1 avdd1 enb1 ie1 io1 iu1 ok1 dvdd1 avdd1 0 bias
-C1 ok1 0 5f
+* SHARED SOURCES
+Vdvdd dvdd 0 {dvdd}
+Vclk clk_source 0 pulse(0 {dvdd} 25n 1n 1n 24n 50n)
+Rclk clk_source clk_pin 1k
+Cclk clk_pin 0 5f
+Rzero 0 zero_pin 1k
+Veven_source even_source 0 0.912
+Reven even_source ineven 2.2k
+Vodd_source odd_source 0 0.944
+Rodd odd_source inodd 2.2k
 
-* ENABLE WITH AVDD UP
-VA2 avdd2 0 {vdd}
-VD2 dvdd2 0 {dvdd}
-VE2 ens 0 pwl(0 0 10u 0 10.001u {vdd})
-VEB2 enbs 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
-RE2 ens en2 1k
-REB2 enbs enb2 1k
-VM2 avddm2 0 {vdd}
-VL2 avddl2 avddm2 0
-XL21 ie2 ie2 avddm2 avddm2 sg13_hv_pmos w=4u l=4u
-XL22 io2 io2 avddm2 avddm2 sg13_hv_pmos w=4u l=4u
-XL23 iu2 iu2 avddl2 avddl2 sg13_hv_pmos w=4u l=4u
-XB2 en2 enb2 ie2 io2 iu2 ok2 dvdd2 avdd2 0 bias
-C2 ok2 0 5f
+.model to_logic adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=100p fall_delay=100p)
+.model to_dvdd dac_bridge(out_low=0 out_high={dvdd} out_undef={0.5*dvdd} t_rise=200p t_fall=200p)
+.model sequencer d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=100p
+azero [zero_pin] [zero] to_logic
+aclk [clk_pin] [clk] to_logic
+
+Vmeter_even avdd avdd_even 0
+Vmeter_odd avdd avdd_odd 0
+Vmeter_out avdd avdd_out 0
+
+* SEQUENCER
+ain [en_pin dvdd_ok bias_ok] [en dvdd_ok_d bias_ok_d] to_logic
+aseq [zero zero zero zero zero zero zero zero zero zero bias_ok_d dvdd_ok_d en clk]
++ [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 ready buf_en_d bias_en_d] sequencer
+aout [buf_en_d bias_en_d] [buf_en_pin bias_en_pin] to_dvdd
+Rbias_en bias_en_pin bias_en 1k
+Rbuf_en buf_en_pin buf_en 1k
+XLbias bias_en bias_on bias_onb hold dvdd avdd 0 level_shifter
+XLbuf buf_en buf_on buf_onb hold dvdd avdd 0 level_shifter
+Xmonitor dvdd hold dvdd_ok avdd 0 dvdd_monitor
+Cbias_ok bias_ok 0 5f
+
+* BIAS AND BUFFERS
+Xbias bias_on bias_onb ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
+Xeven ineven n0 n0 ib_even buf_on buf_onb avdd_even 0 buffer_interstage
+Xodd inodd n32 n32 ib_odd buf_on buf_onb avdd_odd 0 buffer_interstage
+Xstring n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 0 fine_string
+Rtree n16 fine_out 4k
+Xout fine_out vout vout ib_out buf_on buf_onb avdd_out 0 buffer_output
+Cload vout 0 2p
+
+* WIRE LOADS, AS IN THE TOP NETLIST
+XWib_even ib_even 0 cparasitic c=20f
+XWib_odd ib_odd 0 cparasitic c=20f
+XWib_out ib_out 0 cparasitic c=20f
+
+* SUPPLY RAMP, THEN EN LOW AND HIGH AGAIN
+Vavdd avdd 0 pwl(0 0 10u {vdd})
+Ven en_source 0 pwl(0 {dvdd} 20u {dvdd} 20.001u 0 30.026u 0 30.027u {dvdd})
+Ren en_source en_pin 1k
+Cen en_pin 0 5f
 
 .options method=gear reltol=1e-4
-.tran 1n 25u 0 2n
-.save i(VL1) i(VL2) i(VA2) i(VM2) v(ok1) v(ok2) v(avdd1) v(dvdd1)
+.tran 1n 45u 0 2n
+.save i(vmeter_even) i(vmeter_odd) i(vmeter_out) i(vavdd) v(bias_ok) v(buf_en) v(avdd) v(dvdd) v(xbias.rs)
 
 .control
 run
 
-* power-down current before the enable edge
-meas tran ipd avg i(VA2) from=5u to=10u
-meas tran ipdout avg i(VM2) from=5u to=10u
-let pd_bias_na = -ipd*1e9
-let pd_out_na = -ipdout*1e9
-
-* settling, measured on the ib_out load
-meas tran ifin1 avg i(VL1) from=23u to=25u
-meas tran ifin2 avg i(VL2) from=23u to=25u
-let err1 = abs(i(VL1) - ifin1)/abs(ifin1)
-let err2 = abs(i(VL2) - ifin2)/abs(ifin2)
-meas tran tset1 when err1=0.02 cross=last
-meas tran tset2 when err2=0.02 cross=last
-let ramp_ns = (max(tset1, 10u) - 10u)*1e9
-let enable_ns = (max(tset2, 10u) - 10u)*1e9
-let start_ns = max(ramp_ns, enable_ns)
-
-* bias_ok
-meas tran dvdd_v find v(dvdd1) at=1u
+let ten = 30.0265u
+meas tran dvdd_v find v(dvdd) at=1u
 let half = dvdd_v/2
-meas tran tok1 when v(ok1)=half rise=1
-meas tran tok2 when v(ok2)=half rise=1
-meas tran bias_ok_avdd_v find v(avdd1) when v(ok1)=half rise=1
-let bias_ok_ns = (tok2 - 10u)*1e9
-let iout_ua = -ifin2*1e6
+
+* power-down current with EN low
+meas tran ipd avg i(vavdd) from=25u to=30u
+let pd_na = -ipd*1e9
+
+* bias core, from the end of the ramp and from the enable edge
+* The core current is read as the voltage on its resistor, at the end of each
+* case for its final value. The enable case ends at buf_en, which kicks the
+* core through the output mirrors' drains; bias_kick_ns is the recovery.
+meas tran fin_ramp avg v(xbias.rs) from=18u to=20u
+meas tran fin_en avg v(xbias.rs) from=43u to=45u
+let err_ramp = abs(v(xbias.rs) - fin_ramp)/abs(fin_ramp)
+let err_en = abs(v(xbias.rs) - fin_en)/abs(fin_en)
+
+* bias_ok and buf_en
+meas tran tok_ramp when v(bias_ok)=half rise=1
+meas tran bias_ok_avdd_v find v(avdd) when v(bias_ok)=half rise=1
+meas tran tok_en when v(bias_ok)=half rise=1 from=30u
+meas tran tbuf_ramp when v(buf_en)=half rise=1
+meas tran buf_en_avdd_v find v(avdd) when v(buf_en)=half rise=1
+meas tran tbuf_en when v(buf_en)=half rise=1 from=30u
+let ramp_end = 20u
+if tbuf_ramp > 10u
+  let ramp_end = tbuf_ramp
+end
+meas tran tset_ramp when err_ramp=0.02 cross=last from=1u to=$&ramp_end
+meas tran tset_en when err_en=0.02 cross=last from=30u to=$&tbuf_en
+meas tran tkick when err_en=0.02 cross=last from=$&tbuf_en to=45u
+let bias_kick_ns = (tkick - tbuf_en)*1e9
+let ramp_ns = (max(tset_ramp, 10u) - 10u)*1e9
+let enable_ns = (max(tset_en, ten) - ten)*1e9
+let start_ns = max(ramp_ns, enable_ns)
+let bias_ok_ns = (tok_en - ten)*1e9
+let buf_en_ns = (tbuf_en - ten)*1e9
+
+* each buffer's supply current, from buf_en to within 2 % of its final value
+* Taken in the enable case, since in the supply case it follows AVDD.
+meas tran even_final avg i(vmeter_even) from=43u to=45u
+let even_error = abs(i(vmeter_even) - even_final)/abs(even_final)
+meas tran even_settled when even_error=0.02 cross=last from=30u to=45u
+let buffer_even_ns = (even_settled - tbuf_en)*1e9
+
+meas tran odd_final avg i(vmeter_odd) from=43u to=45u
+let odd_error = abs(i(vmeter_odd) - odd_final)/abs(odd_final)
+meas tran odd_settled when odd_error=0.02 cross=last from=30u to=45u
+let buffer_odd_ns = (odd_settled - tbuf_en)*1e9
+
+meas tran out_final avg i(vmeter_out) from=43u to=45u
+let out_error = abs(i(vmeter_out) - out_final)/abs(out_final)
+meas tran out_settled when out_error=0.02 cross=last from=30u to=45u
+let buffer_out_ns = (out_settled - tbuf_en)*1e9
 
 echo "start_ns = $&start_ns"
 echo "ramp_ns = $&ramp_ns"
 echo "enable_ns = $&enable_ns"
 echo "bias_ok_ns = $&bias_ok_ns"
+echo "buf_en_ns = $&buf_en_ns"
 echo "bias_ok_avdd_v = $&bias_ok_avdd_v"
-echo "pd_bias_na = $&pd_bias_na"
-echo "pd_out_na = $&pd_out_na"
-echo "iout_ua = $&iout_ua"
+echo "bias_kick_ns = $&bias_kick_ns"
+echo "buffer_even_ns = $&buffer_even_ns"
+echo "buffer_odd_ns = $&buffer_odd_ns"
+echo "buffer_out_ns = $&buffer_out_ns"
+echo "pd_na = $&pd_na"
 .endc
 .end

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it
 (findings R1 to R9), and a second reading of the plan and specification added
-S1 to S4. Each finding below was worked into the design; the last column names
-the bench or test of this project that covers it. Figures come from
-``signoff sim`` on the schematic unless a row says otherwise.
+S1 to S4. A review of the first cut, with a few single-corner runs of its
+own, added C1 to C11. Each finding below was worked into the design; the last
+column names the bench or test of this project that covers it. Figures come
+from ``signoff sim`` on the schematic unless a row says otherwise; rows C1 on
+were run with fine_core extracted from its drawn layout where the bench
+instantiates it.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +27,7 @@ the bench or test of this project that covers it. Figures come from
      - Pair wells tied to AVDD, so the body effect lifts the pair's source by
        about 0.8 V; wide-swing NMOS cascode load. A0 at 0.400 V and ff_hot
        is 81.2 dB.
-     - ``interstage_dc`` (a0_low_db, a0_high_db) at every corner;
+     - ``buffer_interstage_dc`` (a0_low_db, a0_high_db) at every corner;
        ``linearity`` at ff_hot.
    * - R2
      - Full-scale step with the load's gate node at 0.57 MHz inside a 4 MHz
@@ -41,14 +44,15 @@ the bench or test of this project that covers it. Figures come from
      - Pair of 2000 um2 a side in eight instances (the kit draws dL per
        instance), load referred share about 0.13 mV; 0.192 mV sigma over 20
        samples at tt.
-     - ``interstage_dc`` with 20 samples; ``linearity`` rows with 20 samples
+     - ``buffer_interstage_dc`` with 20 samples; ``linearity`` rows with 20 samples
        at every corner.
    * - R4
      - Input pole (source resistance times half the pair's gate capacitance)
        near the loop's crossover at mid-scale taps; 41 to 54 degrees.
      - serious
-     - 250 Ohm coarse units, coarse path of five 180 Ohm switches, nulling
-       resistor; the loop is judged in place at coarse codes 15, 16, 0 and 31.
+     - 250 Ohm coarse units, coarse path of five 180 Ohm switches, Miller
+       capacitor returned to the load's cascode source (no nulling resistor);
+       the loop is judged in place at coarse codes 15, 16, 0 and 31.
      - ``stability`` (pm_even_deg, pm_odd_deg, pm_out_deg) at every corner.
    * - R5
      - Rising slew limited by the tail against Cc plus the off device's well,
@@ -59,7 +63,7 @@ the bench or test of this project that covers it. Figures come from
        compensation and a pull-up mirrored from the first stage bring the
        worse full-scale settling to 631 ns at ss_cold. The model, with
        separate rates, is not built yet.
-     - ``settle`` (settle_rise_ns, settle_fall_ns), ``interstage_slew``;
+     - ``settle`` (settle_rise_ns, settle_fall_ns), ``buffer_interstage_slew``;
        model_settle pending.
    * - R6
      - AVDD ramping with EN high: the sequencer counts blind and raises READY
@@ -77,8 +81,8 @@ the bench or test of this project that covers it. Figures come from
      - ``dvdd_monitor`` holds both enable latches in the off state while
        DVDD is absent, and a charge mirror sets it within 0.8 us when DVDD
        collapses.
-     - ``powerdown`` (DVDD absent case), ``monitor_supply``,
-       ``shifter_clear``.
+     - ``powerdown`` (DVDD absent case), ``dvdd_monitor_supply``,
+       ``level_shifter_clear``.
    * - R8
      - REFTOP present while AVDD is below 0.9 V forward-biases the tree's
        PMOS junctions into AVDD.
@@ -113,7 +117,7 @@ the bench or test of this project that covers it. Figures come from
      - The monitor forces both enable latches off, so they stay off until
        driven.
      - ``powerdown`` third case (DVDD ramp over 100 us, vout_ramp_mv);
-       ``monitor_trip`` (enable_max_v).
+       ``dvdd_monitor_trip`` (enable_max_v).
    * - S4
      - DVDD rising with EN tied high: no register is cleared, READY may come
        up at 1.
@@ -124,3 +128,81 @@ the bench or test of this project that covers it. Figures come from
      - ``sequencer`` bench: the Verilator testbench powers up from random
        register states (five seeds), and the Icarus reset test holds EN high
        with dvdd_ok low and counts unknown outputs.
+   * - C1
+     - The start-up bench loaded the bias outputs with 4/4 um PMOS diodes.
+       With one interstage buffer's real bias input on ib_even from the
+       start, the bias took 1144 ns at tt against 500 ns.
+     - serious
+     - The bench now holds the bias block, both interstage buffers, the
+       output buffer, the enable shifters, the monitor and the sequencer in
+       d_cosim, so buf_en comes eight cycles after bias_ok. The core current
+       (read on its resistor) is within 2 % 372, 394 and 366 ns after EN at
+       tt, ss_cold and ff_hot; the buffers' bias diodes and tail gates load
+       the core only from buf_en, whose kick it recovers from in 90 to
+       110 ns. Each buffer's supply current is within 2 % 1.07 to 1.60 us
+       after buf_en, inside the 1.8 us buffer window. No circuit change was
+       needed for the row.
+     - ``startup`` (start_ns, bias_kick_ns, buffer_even_ns, buffer_odd_ns,
+       buffer_out_ns) at every corner.
+   * - C5
+     - Interstage cascode XM4C out of saturation at ff_hot (VDS 0.18 V
+       against VDSAT 0.22 V) with the bias block's 8.0 uA; the block benches
+       used an ideal 5 uA.
+     - moderate
+     - Every buffer block bench takes its bias from the bias block. Cascodes
+       doubled to 88 um and the driver at L = 2 um lift n1 to 0.85 V at
+       ff_hot. A0 is at least 80.9 dB at 0.400 V and 88.1 dB at 1.424 V at
+       every locked corner and at ff, 3.0 V, 125 C.
+     - ``buffer_interstage_op`` and ``buffer_interstage_dc`` (``make
+       buffer_interstage``); ``buffer_interstage_dc`` in ``make
+       crossings``.
+   * - C6
+     - bias_ok's AVDD detector at ss, -40 C, bcs rppd, 3.0 V tripped at
+       2.94 to 3.0 V, and EN to bias_ok took 432 ns there.
+     - moderate
+     - The detector's reference current (XMA1) is cut from 2 to 1.25 uA,
+       which lowers the threshold by about 0.22 V; the current-good check
+       keeps its own 6 uA. On the 10 us ramp bias_ok rises at 2.47 V (tt),
+       2.73 V (ss_cold), 2.78 V (ss, bcs rppd, -40 C) and 2.13 V (ff_hot);
+       EN to bias_ok is 238 to 335 ns. The buffers keep A0 above 80 dB down
+       to AVDD 2.3 V at ff_hot.
+     - ``startup`` (bias_ok_avdd_v, bias_ok_ns); ``bias_startup`` and
+       ``buffer_interstage_dc`` in ``make crossings``; whole circuit on the
+       AVDD ramp in ``make avdd_ramp``.
+   * - C7
+     - Power-down current at ff_hot is junction leakage (the pair's p+
+       junctions into their AVDD wells, the trees' PMOS junctions), so its
+       margin rested on estimated diffusion areas.
+     - moderate
+     - Measured again with fine_core extracted from its drawn layout:
+       152.5 nA at ff_hot (160.9 nA on the schematic), against 200 nA.
+     - ``powerdown`` (pd_current) at ff_hot, extracted core.
+   * - C9
+     - No wire load estimates on the coarse taps, the enable lines and their
+       complements, hold and bias_ok.
+     - minor
+     - 20 fF on each coarse tap, 40 fF on bias_on and bias_onb, 80 fF on
+       buf_on and buf_onb, 30 fF on bias_ok and dvdd_ok, 100 fF on hold.
+       The estimates on n0 and n32 are gone, since the drawn core carries
+       its own wiring (0.62 pF on each); the stability bench, which breaks
+       the loops inside the core, puts that figure on n0 and n32.
+     - Every whole-circuit bench (spice/dac_core.spice,
+       spice/korladder.spice).
+   * - C10
+     - Thirteen block benches ran from no configuration; stale text in R4,
+       the sequencer note and the compensation note; .ci/run did not call
+       the test command.
+     - minor
+     - Block benches are named after their cell and run from
+       runs/blocks.toml through ``make BLOCK`` and ``make blocks``, which
+       record them in runs/; each block has one as-built note that its
+       problem notes link from; R4 and both notes mended; .ci/run calls
+       ``make test``.
+     - ``make blocks``; runs/*.txt.
+   * - C11
+     - CI wall time set by powerdown (1069 s) and top (1061 s) at ss_cold.
+     - minor
+     - powerdown runs with the KLU solver, 137 s at ss_cold with the same
+       cases.
+     - .ci/run prints its wall and CPU time.
+

@@ -34,14 +34,16 @@ XM2g dm inn tail avdd sg13_hv_pmos w=125u l=2u ng=5
 XM2h dm inn tail avdd sg13_hv_pmos w=125u l=2u ng=5
 
 * MIRROR LOAD
-* Wide-swing cascode: the bare load lost about 10 dB of A0 at ff_hot.
+* Wide-swing cascode: the bare load lost about 10 dB of A0 at ff_hot. n1 sits
+* at the driver's VGS, which must hold both the load's and the cascode's VDSAT
+* at ff_hot with the bias block's 8 uA.
 XM3 sm dm vss vss sg13_hv_nmos w=32u l=10u ng=2 ; gm/ID 4, W*L 320 um2
 XM4 s1 dm vss vss sg13_hv_nmos w=32u l=10u ng=2
-XM3C dm vcn sm vss sg13_hv_nmos w=44u l=1u ng=2 ; gm/ID 12
-XM4C n1 vcn s1 vss sg13_hv_nmos w=44u l=1u ng=2
+XM3C dm vcn sm vss sg13_hv_nmos w=88u l=1u ng=4 ; gm/ID 15, VDSAT 0.19 V at ff_hot
+XM4C n1 vcn s1 vss sg13_hv_nmos w=88u l=1u ng=4
 
 * SECOND STAGE
-XM5 out n1 vss vss sg13_hv_nmos w=48u l=1u ng=4 ; 80 uA
+XM5 out n1 vss vss sg13_hv_nmos w=48u l=2u ng=4 ; gm/ID 7, 80 uA, lifts n1 to 0.85 V at ff_hot
 
 * PULL-UP
 * XM7 copies the diode-side current of the load, so XM9 carries twice its

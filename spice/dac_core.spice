@@ -17,12 +17,10 @@ Xfine n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 
 Xout fine_out vout vout ib_out buf_on buf_onb avdd vss buffer_output
 
 * WIRE LOAD ESTIMATES
-* Routing between blocks at about 0.1 fF/um over the floor plan's lengths;
-* these go away once a block is drawn and extracted.
+* Routing between blocks at about 0.1 fF/um over the floor plan's lengths.
+* The drawn fine core carries its own wiring, so n0 and n32 have none here.
 XWineven ineven vss cparasitic c=30f
 XWinodd inodd vss cparasitic c=30f
-XWn0 n0 vss cparasitic c=40f
-XWn32 n32 vss cparasitic c=40f
 XWfine_out fine_out vss cparasitic c=30f
 XWvout vout vss cparasitic c=60f
 XWib_even ib_even vss cparasitic c=20f
@@ -48,4 +46,43 @@ XWf3 f3 vss cparasitic c=40f
 XWf3b f3b vss cparasitic c=40f
 XWf4 f4 vss cparasitic c=40f
 XWf4b f4b vss cparasitic c=40f
+XWbias_on bias_on vss cparasitic c=40f
+XWbias_onb bias_onb vss cparasitic c=40f
+XWbuf_on buf_on vss cparasitic c=80f
+XWbuf_onb buf_onb vss cparasitic c=80f
+XWbias_ok bias_ok vss cparasitic c=30f
+
+* COARSE TAPS
+* About 200 um from each tap to its tree.
+XWt1 t1 vss cparasitic c=20f
+XWt2 t2 vss cparasitic c=20f
+XWt3 t3 vss cparasitic c=20f
+XWt4 t4 vss cparasitic c=20f
+XWt5 t5 vss cparasitic c=20f
+XWt6 t6 vss cparasitic c=20f
+XWt7 t7 vss cparasitic c=20f
+XWt8 t8 vss cparasitic c=20f
+XWt9 t9 vss cparasitic c=20f
+XWt10 t10 vss cparasitic c=20f
+XWt11 t11 vss cparasitic c=20f
+XWt12 t12 vss cparasitic c=20f
+XWt13 t13 vss cparasitic c=20f
+XWt14 t14 vss cparasitic c=20f
+XWt15 t15 vss cparasitic c=20f
+XWt16 t16 vss cparasitic c=20f
+XWt17 t17 vss cparasitic c=20f
+XWt18 t18 vss cparasitic c=20f
+XWt19 t19 vss cparasitic c=20f
+XWt20 t20 vss cparasitic c=20f
+XWt21 t21 vss cparasitic c=20f
+XWt22 t22 vss cparasitic c=20f
+XWt23 t23 vss cparasitic c=20f
+XWt24 t24 vss cparasitic c=20f
+XWt25 t25 vss cparasitic c=20f
+XWt26 t26 vss cparasitic c=20f
+XWt27 t27 vss cparasitic c=20f
+XWt28 t28 vss cparasitic c=20f
+XWt29 t29 vss cparasitic c=20f
+XWt30 t30 vss cparasitic c=20f
+XWt31 t31 vss cparasitic c=20f
 .ends dac_core

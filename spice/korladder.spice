@@ -23,4 +23,9 @@ Xmonitor dvdd hold dvdd_ok avdd vss dvdd_monitor
 
 * SIGNAL PATH
 Xcore c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b bias_on bias_onb buf_on buf_onb bias_ok reftop refbot vout avdd dvdd vss dac_core
+
+* WIRE LOAD ESTIMATES
+* hold runs past all twelve shifters.
+XWhold hold vss cparasitic c=100f
+XWdvdd_ok dvdd_ok vss cparasitic c=30f
 .ends korladder

@@ -1,10 +1,11 @@
-interstage buffer full-scale step in the follower
+interstage buffer full-scale step in the follower, biased from the bias block
 .options method=gear reltol=1e-4
 
 VDD avdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0
-IB ibias 0 5u
+VDVDD dvdd 0 {dvdd}
+Xbias en enb ibias ib_odd ib_out bias_ok dvdd avdd 0 bias
 
 * SOURCE AND LOAD
 * The step comes through 3.2 kOhm of rppd, and the fine string returns to a source

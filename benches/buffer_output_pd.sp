@@ -1,4 +1,4 @@
-output buffer power-down, output level and leakage
+output buffer power-down, output level and leakage, biased from the bias block
 .options method=gear reltol=1e-4
 
 * The buffer runs at full scale until 1 us, when enable falls and the bias
@@ -6,7 +6,8 @@ output buffer power-down, output level and leakage
 VDD avdd 0 {vdd}
 VEN en 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 VENB enb 0 pwl(0 0 1u 0 1.01u {vdd})
-IB ibias 0 pwl(0 5u 1u 5u 1.01u 0)
+VDVDD dvdd 0 {dvdd}
+Xbias en enb ib_even ib_odd ibias bias_ok dvdd avdd 0 bias
 VIN inp 0 1.424
 XDUT inp out out ibias en enb avdd 0 buffer_output
 CL out 0 2p

@@ -1,11 +1,11 @@
-output buffer loop gain in the follower, 4 kOhm source and 2 pF load
-.param ibias=5u
+output buffer loop gain in the follower, 4 kOhm source and 2 pF load, biased from the bias block
 .options method=gear reltol=1e-5
 
 VDD avdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0
-IB ibias 0 {ibias}
+VDVDD dvdd 0 {dvdd}
+Xbias en enb ib_even ib_odd ibias bias_ok dvdd avdd 0 bias
 
 * SOURCE AND LOAD
 * The fine tree's series switches are modelled as 4 kOhm of rppd with 1 pF on

@@ -1,10 +1,11 @@
-interstage buffer current with en low
+interstage buffer current with en low, biased from the bias block
 .options method=gear reltol=1e-4
 
 VDD avdd 0 {vdd}
 VEN en 0 0
 VENB enb 0 {vdd}
-IB ibias 0 0
+VDVDD dvdd 0 {dvdd}
+Xbias en enb ibias ib_odd ib_out bias_ok dvdd avdd 0 bias
 VIN inp 0 1.424
 XDUT inp out out ibias en enb avdd 0 buffer_interstage
 RL out ret 32k

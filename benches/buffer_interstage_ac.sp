@@ -1,10 +1,11 @@
-interstage buffer loop gain, ideal source and 3.2 kOhm source
+interstage buffer loop gain, ideal source and 3.2 kOhm source, biased from the bias block
 .options method=gear reltol=1e-5
 
 VDD avdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0
-IB ibias 0 5u
+VDVDD dvdd 0 {dvdd}
+Xbias en enb ibias ib_odd ib_out bias_ok dvdd avdd 0 bias
 
 * IDEAL SOURCE
 VIN1 inp1 0 0.912
@@ -17,7 +18,7 @@ VINJ1 inj1 0 dc 0 ac 1
 
 * 3.2 KOHM SOURCE
 * Coarse string Thevenin at ss_cold plus the tree, built from the kit's rppd.
-IB2 ibias2 0 5u
+Xbias2 en enb ibias2 ib_odd2 ib_out2 bias_ok2 dvdd avdd 0 bias
 VIN2 src2 0 0.912
 XRS src2 inp2 0 rppd w=2u l=23.6u
 XDUT2 inp2 inn2 out2 ibias2 en enb avdd 0 buffer_interstage
