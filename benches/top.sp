@@ -6,8 +6,9 @@ korladder whole circuit with its sequencer in d_cosim
 * Both supplies ramp up over 1 us with EN low. EN rises 1.5 ns after a CLK
 * edge, its worst phase, with CODE held at 1023 (first wake). The code list
 * follows at 1 MS/s from 6 us. EN then drops with CODE at 0, and rises again
-* (second wake); CODE moves to 1023 about one cycle before READY is due, so
-* READY must still vouch for the code the register held.
+* (second wake). CODE moves to 1023 at 19.2 us, while the register holds
+* between buf_en and READY at every corner (buf_en 0.7 to 1.0 us after EN and
+* READY 1.8 us later), so READY must still vouch for the code the register held.
 
 * SUPPLIES AND REFERENCES
 Vavdd avdd 0 pwl(0 0 1u {vdd})
@@ -22,11 +23,14 @@ Crefbot refbot 0 10p
 * CLOCK, ENABLE AND CODE
 * The code is one PWL of the code number; each bit is taken from it at DVDD
 * level and every input reaches the logic through 1 kOhm with 1 ns edges.
+* The pins carry no capacitor. A 5 fF pin load with the 1 kOhm is a 5 ps pole
+* that the step control resolved at both corners of every clock edge, which
+* cost two fifths of the time points and moved no edge by more than 5 ps.
 Vclk clk_source 0 pulse(0 {dvdd} 25n 1n 1n 24n 50n)
 Ven en_source 0 pwl(0 0 2.026u 0 2.027u {dvdd} 16.2u {dvdd} 16.201u 0 17.026u 0 17.027u {dvdd})
 Vcode code 0 pwl(0 1023 6u 1023 6.001u 0 7u 0 7.001u 1023 8u 1023 8.001u 512 9u 512 9.001u 511
 + 10u 511 10.001u 31 11u 31 11.001u 32 12u 32 12.001u 33 13u 33 13.001u 992 14u 992 14.001u 341
-+ 15u 341 15.001u 682 16.2u 682 16.201u 0 19.55u 0 19.551u 1023)
++ 15u 341 15.001u 682 16.2u 682 16.201u 0 19.2u 0 19.201u 1023)
 Bc0 c0_source 0 V = v(dvdd) * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 Bc1 c1_source 0 V = v(dvdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
 Bc2 c2_source 0 V = v(dvdd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
@@ -49,8 +53,6 @@ Rc6 c6_source c6_pin 1k
 Rc7 c7_source c7_pin 1k
 Rc8 c8_source c8_pin 1k
 Rc9 c9_source c9_pin 1k
-Cclk clk_pin 0 5f
-Cen en_pin 0 5f
 
 * SEQUENCER
 * The bridges and the sequencer stand for small standard cells: 100 ps input
@@ -85,13 +87,18 @@ Cload vout 0 2p
 Cbias_ok bias_ok 0 5f
 Cdvdd_ok dvdd_ok 0 5f
 
-.options method=gear reltol=1e-4
+* SIMULATION
+* The maximum step is half a clock period. The clock and PWL breakpoints put
+* steps on every edge, and the truncation error sets them in between. Keep
+* trtol at the 1 that XSPICE sets: with xtrtol=7 the run stops with a timestep
+* too small at bias_onb when the second wake releases the bias.
+.options method=gear reltol=1e-4 klu
 .control
-save v(vout) v(ready_pin) v(en_pin) v(q0_pin) v(q1_pin) v(q2_pin) v(q3_pin) v(q4_pin) v(q5_pin) v(q6_pin) v(q7_pin) v(q8_pin) v(q9_pin) i(vavdd) v(bias_ok) v(buf_en_pin)
-tran 1n 21.5u 0 2n
+save v(vout) v(ready_pin) v(en_pin) v(buf_en_pin) v(code) v(q0_pin) v(q1_pin) v(q2_pin) v(q3_pin) v(q4_pin) v(q5_pin) v(q6_pin) v(q7_pin) v(q8_pin) v(q9_pin) i(vavdd) v(bias_ok)
+tran 1n 20.5u 0 25n
 set wr_singlescale
 set wr_vecnames
-wrdata top.dat v(vout) v(ready_pin) v(en_pin) v(q0_pin) v(q1_pin) v(q2_pin) v(q3_pin) v(q4_pin) v(q5_pin) v(q6_pin) v(q7_pin) v(q8_pin) v(q9_pin)
+wrdata top.dat v(vout) v(ready_pin) v(en_pin) v(buf_en_pin) v(code) v(q0_pin) v(q1_pin) v(q2_pin) v(q3_pin) v(q4_pin) v(q5_pin) v(q6_pin) v(q7_pin) v(q8_pin) v(q9_pin)
 meas tran iavdd avg i(vavdd) from=6.025u to=16.025u
 let iavdd_ua = -1e6 * iavdd
 echo "iavdd_ua = $&iavdd_ua"

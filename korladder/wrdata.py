@@ -1,5 +1,6 @@
 """Reading ngspice's wrdata files of one swept vector."""
 
+import math
 import os
 from pathlib import Path
 
@@ -17,9 +18,12 @@ def read_pairs(path, error, what):
         if len(fields) != 2:
             raise error(f"{path}:{number}: expected two columns, got {line!r}")
         try:
-            rows.append((number, float(fields[0]), float(fields[1])))
+            x, y = float(fields[0]), float(fields[1])
         except ValueError:
             raise error(f"{path}:{number}: not a number in {line!r}") from None
+        if not (math.isfinite(x) and math.isfinite(y)):
+            raise error(f"{path}:{number}: not a finite number in {line!r}")
+        rows.append((number, x, y))
     return rows
 
 

@@ -4,48 +4,59 @@
 
 module tb_reset;
 
-  logic       clk = 1'b0;
-  logic       en;
-  logic       dvdd_ok;
-  logic       bias_ok;
-  logic [9:0] code;
-  logic [9:0] code_q;
-  logic       bias_en;
-  logic       buf_en;
-  logic       ready;
-  int         unknown = 0;
+  logic        clk = 1'b0;
+  logic        en;
+  logic        dvdd_ok;
+  logic        bias_ok;
+  logic [9:0]  code;
+  logic [9:0]  code_q;
+  logic        bias_en;
+  logic        buf_en;
+  logic        ready;
+  logic [12:0] outputs;
+  logic        watching = 1'b0;
+  int          unknown = 0;
 
   sequencer dut (.*);
+
+  assign outputs = {code_q, bias_en, buf_en, ready};
 
   always #25 clk = ~clk;
 
   task automatic check(input string when);
-    logic [12:0] outputs;
-    outputs = {code_q, bias_en, buf_en, ready};
     for (int i = 0; i < 13; i++) begin
       if ($isunknown(outputs[i])) begin
         unknown++;
-        $display("unknown output bit %0d %s", i, when);
+        $display("unknown output bit %0d %s at %0t", i, when, $time);
       end
     end
   endtask
 
+  // OUTPUT MONITOR
+  // Every change of an output after the first reset is checked, so an output
+  // that goes unknown between the stimulus steps is counted too.
+  always @(outputs) begin
+    if (watching) check("on a change");
+  end
+
   initial begin
+    $timeformat(-9, 1, " ns", 0);
+
     // POWER-ON RESET WITH EN HIGH
     en      = 1'b1;
     dvdd_ok = 1'b0;
     bias_ok = 1'bx;
     code    = 10'bx;
     #1 check("with dvdd_ok low");
-    #200 check("after four cycles with dvdd_ok low");
+    watching = 1'b1;
+    #200;
 
     // EN LOW
     dvdd_ok = 1'b1;
     en      = 1'b0;
-    #1 check("with en low");
 
     // RELEASE AND WAKE
-    bias_ok = 1'b0;
+    #1 bias_ok = 1'b0;
     code    = 10'd1023;
     #100 en = 1'b1;
     #300 bias_ok = 1'b1;

@@ -59,10 +59,26 @@ def test_missing_code_step_is_negative(tmp_path):
 
 
 def test_worst_is_taken_by_magnitude_in_both_orders():
-    assert linearity.worst([0.1, -0.3, 0.2]) == (1, -0.3)
-    assert linearity.worst([0.2, -0.3, 0.1][::-1]) == (1, -0.3)
+    assert linearity.worst([0.1, 0.2, -0.3]) == (2, -0.3)
+    assert linearity.worst([-0.3, 0.2, 0.1]) == (0, -0.3)
     assert linearity.worst([-0.2, 0.4]) == (1, 0.4)
     assert linearity.worst([0.4, -0.2]) == (0, 0.4)
+
+
+def test_worst_code_is_found_in_both_orders():
+    first = ideal()
+    first[300] += 0.25 * LSB
+    first[700] -= 0.40 * LSB
+    second = ideal()
+    second[300] -= 0.40 * LSB
+    second[700] += 0.25 * LSB
+    one = linearity.figures(first)
+    two = linearity.figures(second)
+    assert (one["inl_code"], one["inl_max_lsb"]) == (700, pytest.approx(0.40, abs=1e-6))
+    assert (two["inl_code"], two["inl_max_lsb"]) == (300, pytest.approx(0.40, abs=1e-6))
+    # A point error makes equal and opposite steps on its two sides, so either code may be named.
+    assert one["dnl_code"] in (700, 701) and one["dnl_max_lsb"] == pytest.approx(0.40, abs=1e-6)
+    assert two["dnl_code"] in (300, 301) and two["dnl_max_lsb"] == pytest.approx(0.40, abs=1e-6)
 
 
 def test_gain_of_two_is_seen(tmp_path):
@@ -83,6 +99,13 @@ def test_truncated_sweep_is_rejected(cases):
 def test_garbled_sweep_is_rejected(cases):
     with pytest.raises(linearity.SweepError, match="not a number"):
         linearity.read_sweep(cases / "garbled_sweep.dat")
+
+
+def test_sweep_with_nan_is_rejected(tmp_path):
+    volts = ideal()
+    volts[17] = float("nan")
+    with pytest.raises(linearity.SweepError, match="s.dat:18: not a finite number"):
+        linearity.read_sweep(write(tmp_path / "s.dat", volts))
 
 
 def test_missing_sweep_is_rejected(tmp_path):

@@ -9,3 +9,5 @@ The first enable-low transient drew 4.3 uA from AVDD at tt. The detector nodes (
 | ff_hot | 4.7 | 1.0 |
 
 pd_bias_na is the AVDD current of the block averaged from 5 to 10 us of the startup testbench with EN low; pd_out_na is the leakage of the three off output mirrors drawn through the loads. The ff_hot figure is against a 20 nA budget.
+
+As built: [bias](bias.md).

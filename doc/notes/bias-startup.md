@@ -12,4 +12,17 @@ With the core NMOS and output mirrors at L = 4 um, the enable case of the startu
 | ss_cold | 344 | 344 | 1 |
 | ff_hot | 308 | 308 | 0 |
 
-These figures come from `signoff sim` of the startup testbench on the schematic. The zero-current state is left at every corner because the enable case starts from the power-down state (mirror gate at AVDD, NMOS gate at VSS).
+These figures come from `signoff sim` of the startup testbench on the schematic, whose outputs were then loaded by 4/4 um PMOS diodes. The zero-current state is left at every corner because the enable case starts from the power-down state (mirror gate at AVDD, NMOS gate at VSS).
+
+## Real loads
+The diode loads hid the buffers' bias inputs. With one interstage buffer's bias diode, tail gate and switch on ib_even from the start, the core took 1144 ns at tt. In the circuit the buffers are off until buf_en, eight cycles after bias_ok, so the core starts into their open switches and takes the tail gates (about 4 pF each) only later. The startup testbench now holds the bias block, the three buffers, the enable shifters, the DVDD monitor and the sequencer in d_cosim, and reads the core current on its resistor (rs):
+
+| Corner | start_ns | bias_ok_ns | buf_en_ns | bias_kick_ns | buffer_even_ns | buffer_out_ns |
+|---|---|---|---|---|---|---|
+| tt | 372 | 238 | 700 | 98 | 1296 | 467 |
+| ss_cold | 394 | 335 | 800 | 110 | 1603 | 703 |
+| ff_hot | 366 | 238 | 700 | 90 | 1073 | 723 |
+
+bias_kick_ns is the recovery of the core from the kick that buf_en gives it through the output mirrors' drains. buffer_*_ns is each buffer's supply current from buf_en to within 2 % of its final value, which stays inside the 1.8 us buffer window. Figures from `signoff sim signoff/korladder.toml startup --corner C`, schematic, with the detector of the threshold note.
+
+As built: [bias](bias.md).

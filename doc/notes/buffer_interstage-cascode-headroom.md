@@ -23,3 +23,5 @@ The narrow driver at L = 1 um gave n1 the most room but cost gain at 0.400 V inp
 
 ## Result
 A0 is at least 80.9 dB at both input ends at every locked corner and at ff, 3.0 V, 125 C. The loop still has 85 degrees of phase margin at ff_hot (stability bench, 92 at tt, 95 at ss_cold), and the full-scale settling reads 433, 618 and 428 ns at tt, ss_cold and ff_hot (settle bench, schematic).
+
+As built: [buffer_interstage](buffer_interstage.md).

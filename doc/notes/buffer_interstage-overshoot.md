@@ -6,7 +6,7 @@ The whole-circuit settling testbench (settle, schematic) missed its 1000 ns limi
 - The output then rose at about 2 V/us with the driver off, limited by the 56 uA pull-up charging Cc and the load.
 - At the end of the slew n1 had to climb back by 0.64 V through the same 22 pF while the pull-up kept charging the output. n0 reached 1.70 V against a 1.42 V target.
 
-The block testbench hid most of this because it biases the buffer with 5 uA, while the bias core delivers 4.0 uA at ss_cold. With 4 uA in a scratch copy of interstage_slew, the first cut overshot by 350 mV at ss_cold.
+The block testbench hid most of this because it biases the buffer with 5 uA, while the bias core delivers 4.0 uA at ss_cold. With 4 uA in a scratch copy of buffer_interstage_slew, the first cut overshot by 350 mV at ss_cold.
 
 Two changes fix it:
 
@@ -23,4 +23,6 @@ Whole-circuit settling to 0.5 mV (settle, schematic, rising / falling step):
 
 The split version settles faster but fails at wake-up (see the wake note).
 
-Note that in a rising slew Cc pushes s1 up by as much as 0.4 V, because the output-side cascode cuts off. The output first rises faster than Itail / Cc and then stalls, or dips by some tens of millivolts, while s1 returns. The 20 to 80 % slew figure of interstage_slew therefore overstates the sustained rate, and settling time is the figure to watch.
+Note that in a rising slew Cc pushes s1 up by as much as 0.4 V, because the output-side cascode cuts off. The output first rises faster than Itail / Cc and then stalls, or dips by some tens of millivolts, while s1 returns. The 20 to 80 % slew figure of buffer_interstage_slew therefore overstates the sustained rate, and settling time is the figure to watch.
+
+As built: [buffer_interstage](buffer_interstage.md).

@@ -25,3 +25,5 @@ Fine string end n0 over the first wake at ss_cold (scratch copy of the top testb
 A variant that kept half of the pull-up on pb (XM6, 40 uA) and parked the same nodes still dipped to 1.352 V at 4.0 us and was 0.9 mV from its final value at 4.8 us, after READY.
 
 The top testbench at ss_cold (schematic) with this change reads wake_us = 2.75 us, ready_margin_ns = 294 ns at both wakes (code 1023 and code 0 held) and error_max_lsb = 0.017. Before the parking, with the split pull-up, the same run gave ready_margin_ns = -232 ns (code 1023) and -50 ns (code 0).
+
+As built: [buffer_interstage](buffer_interstage.md).

@@ -1,7 +1,7 @@
 # DVDD monitor after a DVDD collapse
 
 ## Leakage pull-up too slow and too hot
-In the first cut nothing but the leakage of an off 20 um PMOS (XPT) pulled the sense node up once DVDD had fallen. With DVDD falling to 0 in 1 us and AVDD up, hold had not risen 130 us later at tt and ss_cold. At ff_hot it rose after 51.6 us, and the sense node then hung near mid-rail, so the monitor drew 1.17 uA from AVDD (`signoff sim`, monitor_supply testbench, schematic of the first cut).
+In the first cut nothing but the leakage of an off 20 um PMOS (XPT) pulled the sense node up once DVDD had fallen. With DVDD falling to 0 in 1 us and AVDD up, hold had not risen 130 us later at tt and ss_cold. At ff_hot it rose after 51.6 us, and the sense node then hung near mid-rail, so the monitor drew 1.17 uA from AVDD (`signoff sim`, dvdd_monitor_supply testbench, schematic of the first cut).
 
 We removed XPT and added a charge mirror. A 54 fF cap_cmim (XCK) couples DVDD to the node kick, which the PMOS diode XPD holds near AVDD. While DVDD falls, the charging current of XCK flows through XPD, and XPK, ten times wider, returns it to sense. Once XNS is off, the charge delivered is about ten times XCK times the DVDD still to fall (0.3 pC), whatever the fall rate. A rising DVDD lifts kick above AVDD and turns the mirror off, so the trip on the way up is set by XNS against XPF alone.
 
@@ -13,7 +13,9 @@ We removed XPT and added a charge mirror. A 54 fF cap_cmim (XCK) couples DVDD to
 | ss_cold, AVDD 3.6 V | 0.49 | 0.49 | 59 | 0.02 |
 | ff_hot, AVDD 3.0 V | 0.77 | 0.78 | 93 | 0.13 |
 
-Times run from the start of the DVDD fall to hold (or the enable output) crossing half of AVDD. The figures come from `signoff sim` of the monitor_supply testbench on the schematic.
+Times run from the start of the DVDD fall to hold (or the enable output) crossing half of AVDD. The figures come from `signoff sim` of the dvdd_monitor_supply testbench on the schematic.
 
 ## Cost
 The mirror adds no static current. When AVDD rises with DVDD already up, XPD keeps charging kick along a diode curve, and XPK passes ten times that decaying current into the sense node, which is held low. At ff_hot the monitor draws 3.7 nA averaged over 10 to 20 us after the AVDD ramp and 0.68 nA over 100 to 150 us (iavdd_first_early_na and iavdd_first_late_na). A power-down measurement taken 5 us after AVDD rises will see a few nA of this tail.
+
+As built: [dvdd_monitor](dvdd_monitor.md).

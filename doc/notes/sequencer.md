@@ -45,19 +45,48 @@ The bridges and the d_cosim instance have their delays set to those of a small s
 
 ## Results
 
-The smoke bench (sequencer_smoke, tt, DVDD 1.2 V) gave the figures below. EN rises 15 ns before a clock edge, bias_ok rises 790 ns after EN in the first wake, and it is already high in the second.
+The smoke bench drives the sequencer through d_cosim with ideal sources. EN rises 15 ns before a clock edge, bias_ok rises 790 ns after EN in the first wake, and it is already high in the second. The figures below come from `make sequencer_smoke`, recorded in runs/sequencer_smoke.txt, and are the same at tt, ss_cold and ff_hot, since no transistor is in the path and every threshold is half of DVDD.
 
-| Figure | Value |
+| Figure | Value (ns) |
 |---|---|
 | bias_en_ns, EN to bias_en | 65.55 |
-| buf_en_ns, EN to buf_en | 1265.55 |
-| ready_ns, EN to READY | 3065.55 |
+| buf_en_ns, EN to buf_en | 1265.5 |
+| ready_ns, EN to READY | 3065.6 |
 | bias_ok_to_buf_en_ns | 475.55 |
-| buf_en_to_ready_cycles | 36 |
+| buf_en_to_ready_cycles | 36 cycles |
+| code_q9_after_en_ns, first code taken | 315.55 |
 | code_q0_after_ready_ns, held code released | 50 |
 | en_off_bias_en_ns, en_off_buf_en_ns, en_off_ready_ns | 0.55 |
-| bias_en2_ns, buf_en2_ns, ready2_ns (second wake) | 65.55, 565.55, 2365.55 |
-| bias_ok_off_ready_ns, bias_ok_off_buf_en_ns | 125.55 |
-| dvdd_ok_off_bias_en_ns | 0.55 |
+| bias_en2_ns, buf_en2_ns, ready2_ns (second wake) | 65.5, 565.6, 2365.5 |
+| bias_ok_off_ready_ns, bias_ok_off_buf_en_ns | 125.5 |
+| dvdd_ok_off_bias_en_ns | 0.5 |
 
-The 0.55 ns offsets are the bridge and d_cosim delays plus the output edge. The testbench rtl/tb_sequencer.sv (`make -C rtl tb`, seeds 1, 7, 42, 1234 and 99991 with random initial registers) printed `failures = 0` for every seed. It checks the counts, the hold window, bias_ok falling, en and dvdd_ok low, and power-up with en high. It is not yet part of any signoff configuration.
+The figure line in the record lists the first 30 figures only. The last three rows are therefore the differences of the recorded event times (t_bias_en2 less t_en2, t_ready_off2 less t_bias_ok_off, t_bias_en_off2 less t_dvdd_ok_off and so on), which the bench forms in the same way. The 0.55 ns offsets are the bridge and d_cosim delays plus the output edge.
+
+## Testbenches in signoff
+
+The self-checking testbench rtl/tb_sequencer.sv (`make -C rtl tb`) runs with seeds 1, 7, 42, 1234 and 99991, each from random initial registers. It checks the counts, the hold window, bias_ok falling, en and dvdd_ok low, and power-up with en high, and prints `failures = N`. The Icarus reset test rtl/tb_reset.sv (`make -C rtl reset`) starts every register unknown, applies reset with DVDD absent and prints `unknown_outputs = N`.
+
+Both run in signoff/korladder.toml as the command bench `sequencer` (`make -s -C rtl tb reset`), with no corners because no transistor corner bears on a logic simulation. Its figures are judged by two rows of signoff/korladder.limits.toml, which that configuration includes:
+
+| Row | Figure | Limit |
+|---|---|---|
+| sequencer_bench | sequencer.failures | 0 |
+| sequencer_reset | sequencer.unknown_outputs | 0 |
+
+The same configuration runs the stock OpenROAD flow on the sequencer as the command bench `flow` (`bash flow/run.sh`, allowed 20 minutes). The script times the routed layout against flow/constraint.sdc at the slow and fast corners with a 5 % derate and the flow's own parasitics, and prints the worse of the two.
+
+| Row | Figure | Limit |
+|---|---|---|
+| flow_routed | flow.route_violations | 0 |
+| flow_setup | flow.setup_slack_ns | >= 0 ns |
+| flow_hold | flow.hold_slack_ns | >= 0 ns |
+
+The korladder README (Results) gives 0 failures and 0 unknown outputs, and 0 routing violations with 9.50 ns of setup and 0.098 ns of hold slack, from one `signoff run signoff/korladder.toml`.
+
+## Problem notes
+
+- [d_cosim output delay](sequencer-cosim-delay.md)
+- [vlnggen library name](sequencer-vlnggen-library-name.md)
+- [Smoke bench thresholds](sequencer-smoke-threshold.md)
+- [Testbench hang on a missing edge](sequencer-testbench-hang.md)

@@ -1,0 +1,66 @@
+# Bias block as built
+
+The bias block is a beta multiplier that sinks one 5 uA current into each of the three buffers (ib_even, ib_odd, ib_out) and tells the sequencer, through bias_ok on DVDD, when both AVDD and the core current are high enough to wake the buffers.
+
+The core is the PMOS mirror XMP1/XMP2 over the NMOS pair XMN1 and XMN2, where XMN2 is four times wider and carries 12.4 kOhm of rppd in its source. The current is set by the resistor, and the gm of the core tracks 1/R. The three outputs XMO1 to XMO3 are copies of XMN1 and sink the current from each buffer's bias diode.
+
+A weak pull-up chain (XMS1 to XMS5, 50 um of channel in five segments) charges the node kick once en is high. kick turns on XMS8, which pulls the mirror gate pg down and drives the core out of the zero-current state. XMS6 discharges kick as soon as the NMOS gate ng rises, so the kick is released once the core runs. In power-down XMD1 to XMD5 hold pg at avdd, ng, the detector mirror and good at vss, and trip at avdd, so every gate input of the block is defined while EN is low.
+
+The supply detector runs a current I_d through the switch XMR1, the PMOS diode XMR2, 289 kOhm of rppd and the two NMOS diodes XMR6 and XMR3. XMR4 and XMR5 copy I_d into two nodes. At trip it is compared with XMA1 (1.25 uA from the core), so trip falls once AVDD is high enough. XMA2 adds a fifth of that through XMA3 until bias_ok is high, which gives 0.12 V of hysteresis. At good it is compared with XMB1 (6 uA), so good stays high only while the core current is near its final value. A four-input NOR of trip, goodb, enb and kick (XMG1 to XMG8) gives ok_a, and XML1 to XML4 bring it to DVDD as bias_ok. The kick input keeps bias_ok low until the core has left the zero state, even at low AVDD.
+
+## Devices
+
+Plan W is printed by `python3 -m korladder.sizing sizing/bias.toml` from the gm/ID tables of `make gmid`. Switches and logic devices are sized by simulation and have no plan line.
+
+| Device | Type | W / L (um) | Plan W (um) | Reason |
+|---|---|---|---|---|
+| XMP1, XMP2 | hv PMOS | 24 / 2 | 24.02 | core mirror at gm/ID 10 and 5 uA |
+| XMN1 | hv NMOS | 24 / 2 | 23.87 | core NMOS at gm/ID 15 and 5 uA |
+| XMN2 | hv NMOS | 96 / 2 | | K = 4 |
+| XRC1, XRC2 | rppd | 0.5 / 12 | | 12.4 kOhm in two units, sets 5 uA |
+| XMO1 to XMO3 | hv NMOS | 24 / 2 | 23.87 | copies of XMN1, one a buffer, at L = 2 um to keep the gate node small for a fast start |
+| XMS1 to XMS5 | hv PMOS | 0.5 / 10 | | weak kick pull-up, 50 um in five segments |
+| XMS6 | hv NMOS | 4 / 0.5 | | releases the kick once the core runs |
+| XMS7 | hv NMOS | 1 / 0.5 | | holds kick low in power-down |
+| XMS8 | hv NMOS | 0.5 / 2 | | pulls the mirror on from the zero state, weak so that the core leaves it at rest |
+| XMD1 to XMD5 | hv MOS | 1 / 0.5 | | power-down holds |
+| XMR1 | hv PMOS | 4 / 0.5 | | detector switch, small drop at 3 uA |
+| XMR2 | hv PMOS | 30 / 2 | 31.29 | detector diode at gm/ID 15 and 2 uA |
+| XRD1 to XRD8 | rppd | 0.5 / 70 | | 289 kOhm in eight units, the width of XRC1 |
+| XMR3, XMR6 | hv NMOS | 40 / 2 | 41.06 | detector diodes at gm/ID 22 and 2 uA |
+| XMR4, XMR5 | hv NMOS | 40 / 2 | 41.06 | copies of XMR3 into trip and good |
+| XMA1 | hv PMOS | 6 / 2 | 9.61 | 1.25 uA from the core, sets the threshold |
+| XMA2 | hv PMOS | 1.2 / 2 | | 0.12 V of hysteresis |
+| XMA3 | hv PMOS | 1 / 0.5 | | drops the hysteresis share once bias_ok is high |
+| XMB1 | hv PMOS | 28.8 / 2 | | 6 uA, current-good check |
+| XMI1, XMI2, XMG1 to XMG8 | hv MOS | 0.5 to 2 / 0.5 | | inverter on good and the four-input NOR |
+| XML1, XML2 | hv MOS | 2 and 0.5 / 0.5 | | first DVDD inverter, hv gate for the AVDD swing |
+| XML3, XML4 | lv MOS | 1 and 0.5 / 0.13 | | bias_ok driver |
+
+The plan line for XMA1 (reference_p) is taken at 2 uA, while the drawn device is a 1.25 uA copy of the core mirror at the same current density.
+
+## Results
+
+All figures come from `make bias`, recorded in runs/bias.txt, on the schematic. The bias_startup bench (benches/startup.sp) runs one bias block with its three buffers as load, the enable shifters, the DVDD monitor and the sequencer. AVDD ramps from 0 over 10 us with EN high, then EN falls at 20 us and rises again at 30.03 us.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Start-up to 2 % of the final current, worse case (start_ns) | 372 | 394 | 366 |
+| After the supply ramp (ramp_ns) | 0 | 0 | 0 |
+| After enable (enable_ns) | 372 | 394 | 366 |
+| Core resistor voltage at the end (mV) | 62.5 | 50.6 | 82.4 |
+| AVDD at which bias_ok rises on the ramp (V) | 2.47 | 2.73 | 2.13 |
+| EN to bias_ok (ns) | 238 | 335 | 238 |
+| EN to buf_en (ns) | 700 | 800 | 700 |
+| Core back within 2 % after buf_en (ns) | 98 | 110 | 90 |
+| Even / odd buffer supply within 2 % after buf_en (ns) | 1296 / 1292 | 1603 / 1594 | 1073 / 1073 |
+| Output buffer supply within 2 % after buf_en (ns) | 467 | 703 | 723 |
+| AVDD current with EN low, whole bench (nA) | 5.0 | 4.1 | 87.5 |
+
+The last row is the AVDD current of everything in the bench, averaged from 25 to 30 us, not of the bias block alone. The buffers take their bias from this block in every other block bench, and the current it delivers there is listed in [Interstage buffer as built](buffer_interstage.md).
+
+## Problem notes
+
+- [Start-up](bias-startup.md)
+- [Power-down current](bias-powerdown.md)
+- [bias_ok detector](bias-detector.md)
