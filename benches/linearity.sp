@@ -73,6 +73,10 @@ Cbias_ok bias_ok 0 5f
 * 1 V with the default, which is a whole LSB; the sweep needs far tighter.
 .options reltol=1e-6 vntol=1e-8 abstol=1e-13
 
+* Newton finds no operating point at fs, -40 C with the extracted core
+* unless the bias core and the followers start near their code-0 solution.
+.nodeset v(xcore.xbias.ng)=0.67 v(xcore.xbias.rs)=0.052 v(xcore.n0)=0.402 v(xcore.n32)=0.434 v(vout)=0.402
+
 .control
 save v(vout)
 dc vindex 0 1023 1

@@ -24,7 +24,6 @@ Vclk clk_source 0 pulse(0 {dvdd} 25n 1n 1n 24n 50n)
 Rclk clk_source clk_pin 1k
 Ren dvdd en_pin 1k
 Rcode dvdd code_pin 1k
-Cclk clk_pin 0 5f
 
 * SEQUENCER
 .model to_logic adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=100p fall_delay=100p)
@@ -43,10 +42,13 @@ Cload vout 0 2p
 Cbias_ok bias_ok 0 5f
 Cdvdd_ok dvdd_ok 0 5f
 
+* The maximum step is half a clock period; the pins carry no capacitor, as in
+* the top bench, so the step control does not resolve a 5 ps pole at every
+* clock edge.
 .options method=gear reltol=1e-4 klu
 .control
 save v(vout) v(ready_pin) v(avdd) i(vreftop) i(vrefbot)
-tran 2n 110u 0 5n
+tran 2n 110u 0 25n
 meas tran t_ready when v(ready_pin) = 0.6 rise = 1
 meas tran avdd_ready_v find v(avdd) at = t_ready
 meas tran vout_final find v(vout) at = 109u

@@ -144,6 +144,38 @@ instantiates it.
        needed for the row.
      - ``startup`` (start_ns, bias_kick_ns, buffer_even_ns, buffer_odd_ns,
        buffer_out_ns) at every corner.
+   * - C2
+     - The settling extractor's tests held monotonic waveforms only, so an
+       extractor that returned the first entry into the band passed them
+       all.
+     - serious
+     - A ringing case (50 ns period under a 100 ns envelope) whose last
+       exit, 753.3 ns from its formula, must be found within 1.5 ns. With
+       the first-entry mutation applied to a copy the new test reads 487 ns
+       and fails.
+     - ``tests/test_settling.py``.
+   * - C3
+     - The wake extractor's tests passed with a 2 LSB band in place of
+       1 LSB; no garbled number under a valid header; the linearity tests
+       repeated one order instead of reversing it.
+     - moderate
+     - A case where VOUT enters the band 363 ns after READY (wake
+       1.963 us within 6 ns; the 2 LSB mutation reads 1.927 us and fails);
+       a garbled number under a valid header fails and names its line, as
+       does nan; a real reversed code order, and two unequal code errors in
+       both orders. Band entry is interpolated between time points.
+     - ``tests/test_wake.py``, ``tests/test_linearity.py``.
+   * - C4
+     - top at ff_hot: READY rose at 19.53 us, before CODE moved at 19.55 us,
+       so the in-wake code change was not exercised there.
+     - moderate
+     - CODE moves at 19.2 us, 1374 to 1474 ns after buf_en and 326 to
+       426 ns before READY at tt, ss_cold and ff_hot. With
+       ``--code-change-wake 2`` the wake extractor fails when no CODE
+       change falls between buf_en and READY, or when the register moves
+       during that hold.
+     - ``top`` (change_after_buf_en2_ns, change_before_ready2_ns);
+       ``tests/test_wake.py``.
    * - C5
      - Interstage cascode XM4C out of saturation at ff_hot (VDS 0.18 V
        against VDSAT 0.22 V) with the bias block's 8.0 uA; the block benches
@@ -177,6 +209,13 @@ instantiates it.
      - Measured again with fine_core extracted from its drawn layout:
        152.5 nA at ff_hot (160.9 nA on the schematic), against 200 nA.
      - ``powerdown`` (pd_current) at ff_hot, extracted core.
+   * - C8
+     - The Icarus reset test looked for unknown outputs at four moments.
+     - minor
+     - One check at 1 ns, then every change of the 13 outputs is checked.
+       A copy of the sequencer that leaves buf_en unknown during the buffer
+       count was counted 0 by the old test and 1 by the new one.
+     - ``sequencer`` (sequencer.unknown_outputs).
    * - C9
      - No wire load estimates on the coarse taps, the enable lines and their
        complements, hold and bias_ok.
@@ -203,6 +242,9 @@ instantiates it.
      - CI wall time set by powerdown (1069 s) and top (1061 s) at ss_cold.
      - minor
      - powerdown runs with the KLU solver, 137 s at ss_cold with the same
-       cases.
+       cases. top takes a 25 ns maximum step with the clock and PWL edges as
+       breakpoints, KLU and fewer saved vectors, and stops at 20.5 us:
+       310 s against 1039 s at ss_cold on the same netlist, with the same
+       figures to 0.1 %.
      - .ci/run prints its wall and CPU time.
 

@@ -1,0 +1,12 @@
+# Linearity sweep: no operating point at fs, -40 C
+
+## Problem
+With fine_core extracted from its drawn layout, the linearity bench found no operating point at fs, 3.0 V, -40 C (crossing run of `make crossings`). Dynamic and true gmin stepping and source stepping all failed, and the transient operating point stopped with a timestep too small after 30 minutes. On the schematic core the same corner converges at once (INL 0.022 LSB). Raising itl1 to 1000 with 50 gmin and source steps did not help. The extracted netlist has no floating net; it has 280 transistors against the schematic's 82, one for each finger.
+
+## Fix
+A `.nodeset` on the bias core (ng at 0.67 V, the resistor node rs at 52 mV) and on the followers at code 0 (n0, n32 and vout) gives Newton a start near the solution. The values are the schematic's operating point at fs, -40 C.
+
+## Result
+The extracted core converges at fs, -40 C (INL 0.022 LSB, DNL 0.002 LSB, 155 s) and gives the same figures at tt as before the change (INL 0.050 LSB, 49 s), both from `signoff sim` with one nominal sample. The crossing runs are recorded in runs/crossings.txt.
+
+As built: [korladder](../../README.md).
