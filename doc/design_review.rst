@@ -136,7 +136,7 @@ instantiates it.
      - The bench now holds the bias block, both interstage buffers, the
        output buffer, the enable shifters, the monitor and the sequencer in
        d_cosim, so buf_en comes eight cycles after bias_ok. The core current
-       (read on its resistor) is within 2 % 372, 394 and 366 ns after EN at
+       (read on its resistor) is within 2 % 377, 391 and 367 ns after EN at
        tt, ss_cold and ff_hot; the buffers' bias diodes and tail gates load
        the core only from buf_en, whose kick it recovers from in 90 to
        110 ns. Each buffer's supply current is within 2 % 1.07 to 1.60 us
@@ -192,15 +192,17 @@ instantiates it.
      - bias_ok's AVDD detector at ss, -40 C, bcs rppd, 3.0 V tripped at
        2.94 to 3.0 V, and EN to bias_ok took 432 ns there.
      - moderate
-     - The detector's reference current (XMA1) is cut from 2 to 1.25 uA,
-       which lowers the threshold by about 0.22 V; the current-good check
-       keeps its own 6 uA. On the 10 us ramp bias_ok rises at 2.47 V (tt),
-       2.73 V (ss_cold), 2.78 V (ss, bcs rppd, -40 C) and 2.13 V (ff_hot);
-       EN to bias_ok is 238 to 335 ns. The buffers keep A0 above 80 dB down
-       to AVDD 2.3 V at ff_hot.
-     - ``startup`` (bias_ok_avdd_v, bias_ok_ns); ``bias_startup`` and
-       ``buffer_interstage_dc`` in ``make crossings``; whole circuit on the
-       AVDD ramp in ``make avdd_ramp``.
+     - The detector's trip copy (XMA1) is cut from 2 to 1.56 uA, which
+       lowers the threshold by about 0.1 V; the current-good check keeps its
+       own 6 uA. On the 10 us ramp bias_ok rises at 2.58 V (tt), 2.82 V
+       (ss_cold), 2.87 V (ss, bcs rppd, -40 C) and 2.28 V (ff_hot); EN to
+       bias_ok is 238 to 376 ns. The threshold spreads 2.09 to 2.79 V
+       static over the crossings, too wide to also hold READY back on a
+       slow AVDD ramp at ff_hot, which stays open (the bias note on the
+       detector's threshold spread; signoff/pending).
+     - ``startup`` (bias_ok_avdd_v, bias_ok_ns); ``bias_detector`` and
+       ``bias_startup`` in ``make crossings``; whole circuit on the AVDD
+       ramp in ``make avdd_ramp``.
    * - C7
      - Power-down current at ff_hot is junction leakage (the pair's p+
        junctions into their AVDD wells, the trees' PMOS junctions), so its

@@ -48,7 +48,7 @@ XMR4 trip dn vss vss sg13_hv_nmos w=40u l=2u ; copy of XMR3
 XMR5 good dn vss vss sg13_hv_nmos w=40u l=2u ; copy of XMR3
 
 * REFERENCES FROM THE CORE
-XMA1 trip pg avdd avdd sg13_hv_pmos w=6u l=2u ; 1.25 uA, sets the threshold
+XMA1 trip pg avdd avdd sg13_hv_pmos w=7.5u l=2u ; 1.56 uA, sets the threshold
 XMA2 hy pg avdd avdd sg13_hv_pmos w=1.2u l=2u ; 0.12 V of hysteresis
 XMA3 trip ok_a hy avdd sg13_hv_pmos w=1u l=0.5u ; drops the share once bias_ok is high
 XMB1 good pg avdd avdd sg13_hv_pmos w=28.8u l=2u ng=3 ; 6 uA, current-good check

@@ -19,9 +19,9 @@ The diode loads hid the buffers' bias inputs. With one interstage buffer's bias 
 
 | Corner | start_ns | bias_ok_ns | buf_en_ns | bias_kick_ns | buffer_even_ns | buffer_out_ns |
 |---|---|---|---|---|---|---|
-| tt | 372 | 238 | 700 | 98 | 1296 | 467 |
-| ss_cold | 394 | 335 | 800 | 110 | 1603 | 703 |
-| ff_hot | 366 | 238 | 700 | 90 | 1073 | 723 |
+| tt | 377 | 264 | 750 | 98 | 1296 | 467 |
+| ss_cold | 391 | 372 | 850 | 111 | 1603 | 703 |
+| ff_hot | 367 | 238 | 700 | 90 | 1073 | 723 |
 
 bias_kick_ns is the recovery of the core from the kick that buf_en gives it through the output mirrors' drains. buffer_*_ns is each buffer's supply current from buf_en to within 2 % of its final value, which stays inside the 1.8 us buffer window. Figures from `signoff sim signoff/korladder.toml startup --corner C`, schematic, with the detector of the threshold note.
 
