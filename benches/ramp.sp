@@ -55,11 +55,13 @@ meas tran vout_final find v(vout) at = 109u
 let band = abs(v(vout) - vout_final) - 0.5m
 meas tran t_settled when band = 0 cross = last
 let ready_margin_ns = (t_ready - t_settled) * 1e9
-meas tran iref_top max i(vreftop) from=0 to=25u
-meas tran iref_bot max i(vrefbot) from=0 to=25u
+meas tran iref_top min i(vreftop) from=0 to=25u
+meas tran iref_top_final avg i(vreftop) from=105u to=110u
 let reftop_early_ua = -1e6 * iref_top
+let reftop_final_ua = -1e6 * iref_top_final
 echo "avdd_ready_v = $&avdd_ready_v"
 echo "reftop_early_ua = $&reftop_early_ua"
+echo "reftop_final_ua = $&reftop_final_ua"
 echo "ready_margin_ns = $&ready_margin_ns"
 .endc
 .end

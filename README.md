@@ -42,8 +42,31 @@ One LSB is 1.0 mV.
 | buffer_output | spice/buffer_output.spice | two-stage Miller follower with the VOUT pull-down |
 | bias | spice/bias.spice | beta multiplier with start-up, power-down and bias_ok (core current and AVDD detector) |
 | level_shifter, dvdd_monitor | spice/*.spice | DVDD-to-AVDD latches, held off while DVDD is absent |
-| fine_core, dac_core, korladder | spice/*.spice | the levels above the leaf blocks |
+| fine_core | spice/fine_core.spice, layout/fine_core.py | both interstage buffers and the fine string, drawn; see below |
+| dac_core, korladder | spice/*.spice | the levels above the leaf blocks |
 | sequencer | rtl/sequencer.sv | synchronisers, code register, wake-up counters |
+
+Each block has its benches in benches/ (named after the cell), its sizing plan
+in sizing/, and one as-built note in doc/notes/ that links its problem notes.
+`make BLOCK` prints the sizing and runs the block's benches at the three
+corners (runs/blocks.toml), recording them in runs/BLOCK.txt.
+
+## Layout
+
+fine_core is drawn by layout/fine_core.py (gdstk, with the kit's PCells made
+one at a time through KLayout's Python module) into build/gds/fine_core.gds.
+The two interstage buffers are mirrored about the fine string; each input pair
+is one common-centroid row with dummies (D ABBA x4 D), and each mirror load
+another (D ABBA D). The core is 539.9 x 261.6 um. signoff/fine_core.toml
+checks it with the kit's DRC deck (0 errors), LVS (108 devices and 41 ports
+match) and Magic's capacitance extraction (4.28 pF of wiring), and judges the
+locked settle row on the extracted core alone (benches/core_settle.sp).
+tools/kit_rules.py measures LU.b and the wide-metal spacing rules on every
+drawn GDS in CI (`make rules`); the farthest N+ from a substrate tie is
+12.75 um. signoff/korladder.toml simulates the extracted core wherever a
+bench instantiates fine_core.
+
+![fine_core](doc/fine_core.png)
 
 ## Results
 
@@ -87,12 +110,19 @@ the top bench at ss_cold.
 Two commands do all the set-up on a fresh machine of this project's kind:
 
     make sim     # the whole circuit with its sequencer at typical
-    make test    # pytest, then signoff run on each configuration in signoff/
+    make test    # pytest, the kit-rule script, then signoff run on each configuration in signoff/
 
-`make test` is what `.ci/run` calls. `make ramp` runs the whole circuit on a
-100 us AVDD ramp with EN high at each corner and records it in runs/.
+`make test` is what `.ci/run` calls. Longer runs stay outside CI and record
+their output in runs/:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make blocks` (or `make BLOCK`) | every block bench at tt, ss_cold and ff_hot | runs/BLOCK.txt |
+| `make crossings` | each block's shortest bench, stability and linearity at ten crossings | runs/crossings.txt |
+| `make avdd_ramp` | the whole circuit on a 100 us AVDD ramp with EN high and the references up first | runs/avdd_ramp.txt |
+| `make picture` | the layout picture in doc/ | doc/fine_core.png |
 
 The project needs `signoff`, the sign-off command of this machine, besides
-ngspice, Verilator and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of
-SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending
-list.
+ngspice, Verilator, KLayout, Magic, Netgen and the IHP SG13G2 kit under
+$PDK_ROOT. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+every failure is on the pending list.

@@ -26,3 +26,6 @@ The diode loads hid the buffers' bias inputs. With one interstage buffer's bias 
 bias_kick_ns is the recovery of the core from the kick that buf_en gives it through the output mirrors' drains. buffer_*_ns is each buffer's supply current from buf_en to within 2 % of its final value, which stays inside the 1.8 us buffer window. Figures from `signoff sim signoff/korladder.toml startup --corner C`, schematic, with the detector of the threshold note.
 
 As built: [bias](bias.md).
+
+## No operating point at fs, -40 C
+With the trip copy at 1.56 uA, the crossing runs of buffer_interstage_dc and stability at fs, 3.0 V, -40 C found no operating point (`make crossings`: gmin and source stepping failed, then the transient operating point stopped with a timestep too small at xbias.pg). A `.nodeset` inside the bias block (ng at 0.67 V, rs at 52 mV, the running state at that corner) lets Newton start near the running state; both benches then converge there (A0 89.0 / 94.4 dB, phase margin 92 degrees), from `signoff sim runs/blocks.toml BENCH --corner fs_cold`.

@@ -6,7 +6,7 @@ The core is the PMOS mirror XMP1/XMP2 over the NMOS pair XMN1 and XMN2, where XM
 
 A weak pull-up chain (XMS1 to XMS5, 50 um of channel in five segments) charges the node kick once en is high. kick turns on XMS8, which pulls the mirror gate pg down and drives the core out of the zero-current state. XMS6 discharges kick as soon as the NMOS gate ng rises, so the kick is released once the core runs. In power-down XMD1 to XMD5 hold pg at avdd, ng, the detector mirror and good at vss, and trip at avdd, so every gate input of the block is defined while EN is low.
 
-The supply detector runs a current I_d through the switch XMR1, the PMOS diode XMR2, 289 kOhm of rppd and the two NMOS diodes XMR6 and XMR3. XMR4 and XMR5 copy I_d into two nodes. At trip it is compared with XMA1 (1.25 uA from the core), so trip falls once AVDD is high enough. XMA2 adds a fifth of that through XMA3 until bias_ok is high, which gives 0.12 V of hysteresis. At good it is compared with XMB1 (6 uA), so good stays high only while the core current is near its final value. A four-input NOR of trip, goodb, enb and kick (XMG1 to XMG8) gives ok_a, and XML1 to XML4 bring it to DVDD as bias_ok. The kick input keeps bias_ok low until the core has left the zero state, even at low AVDD.
+The supply detector runs a current I_d through the switch XMR1, the PMOS diode XMR2, 289 kOhm of rppd and the two NMOS diodes XMR6 and XMR3. XMR4 and XMR5 copy I_d into two nodes. At trip it is compared with XMA1 (1.56 uA from the core), so trip falls once AVDD is high enough. XMA2 adds a fifth of that through XMA3 until bias_ok is high, which gives 0.12 V of hysteresis. At good it is compared with XMB1 (6 uA), so good stays high only while the core current is near its final value. A four-input NOR of trip, goodb, enb and kick (XMG1 to XMG8) gives ok_a, and XML1 to XML4 bring it to DVDD as bias_ok. The kick input keeps bias_ok low until the core has left the zero state, even at low AVDD.
 
 ## Devices
 
@@ -29,7 +29,7 @@ Plan W is printed by `python3 -m korladder.sizing sizing/bias.toml` from the gm/
 | XRD1 to XRD8 | rppd | 0.5 / 70 | | 289 kOhm in eight units, the width of XRC1 |
 | XMR3, XMR6 | hv NMOS | 40 / 2 | 41.06 | detector diodes at gm/ID 22 and 2 uA |
 | XMR4, XMR5 | hv NMOS | 40 / 2 | 41.06 | copies of XMR3 into trip and good |
-| XMA1 | hv PMOS | 6 / 2 | 9.61 | 1.25 uA from the core, sets the threshold |
+| XMA1 | hv PMOS | 7.5 / 2 | 7.50 | 1.56 uA from the core, sets the threshold |
 | XMA2 | hv PMOS | 1.2 / 2 | | 0.12 V of hysteresis |
 | XMA3 | hv PMOS | 1 / 0.5 | | drops the hysteresis share once bias_ok is high |
 | XMB1 | hv PMOS | 28.8 / 2 | | 6 uA, current-good check |
@@ -37,7 +37,6 @@ Plan W is printed by `python3 -m korladder.sizing sizing/bias.toml` from the gm/
 | XML1, XML2 | hv MOS | 2 and 0.5 / 0.5 | | first DVDD inverter, hv gate for the AVDD swing |
 | XML3, XML4 | lv MOS | 1 and 0.5 / 0.13 | | bias_ok driver |
 
-The plan line for XMA1 (reference_p) is taken at 2 uA, while the drawn device is a 1.25 uA copy of the core mirror at the same current density.
 
 ## Results
 
@@ -64,3 +63,4 @@ The last row is the AVDD current of everything in the bench, averaged from 25 to
 - [Start-up](bias-startup.md)
 - [Power-down current](bias-powerdown.md)
 - [bias_ok detector](bias-detector.md)
+- [Detector threshold spread](bias-detector-spread.md)
