@@ -25,6 +25,10 @@ LBRK out inn 1e9
 CINJ inj inn 1
 VINJ inj 0 dc 0 ac 1
 
+* Newton loses the bias core at fs, -40 C unless it starts near the
+* running state.
+.nodeset v(xbias.ng)=0.67 v(xbias.rs)=0.052
+
 .control
 op
 let offset = (v(out) - v(inp))*1e3

@@ -100,6 +100,10 @@ Vloop_even fb_even n0 dc 0 ac 0
 Vloop_odd fb_odd n32 dc 0 ac 0
 Vloop_out fb_out vout dc 0 ac 0
 
+* Newton loses the bias core at fs, -40 C unless it starts near the
+* running state.
+.nodeset v(xbias.ng)=0.67 v(xbias.rs)=0.052
+
 .control
 let pm_even_deg = 360
 let pm_odd_deg = 360

@@ -71,8 +71,4 @@ XML1 okb_d ok_a dvdd dvdd sg13_hv_pmos w=2u l=0.5u ; hv gate takes the AVDD swin
 XML2 okb_d ok_a vss vss sg13_hv_nmos w=0.5u l=0.5u
 XML3 bias_ok okb_d dvdd dvdd sg13_lv_pmos w=1u l=0.13u
 XML4 bias_ok okb_d vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* OPERATING POINT
-* Newton loses the core at fs, -40 C unless it starts near the running state.
-.nodeset v(ng)=0.67 v(rs)=0.052
 .ends bias

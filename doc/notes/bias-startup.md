@@ -28,4 +28,4 @@ bias_kick_ns is the recovery of the core from the kick that buf_en gives it thro
 As built: [bias](bias.md).
 
 ## No operating point at fs, -40 C
-With the trip copy at 1.56 uA, the crossing runs of buffer_interstage_dc and stability at fs, 3.0 V, -40 C found no operating point (`make crossings`: gmin and source stepping failed, then the transient operating point stopped with a timestep too small at xbias.pg). A `.nodeset` inside the bias block (ng at 0.67 V, rs at 52 mV, the running state at that corner) lets Newton start near the running state; both benches then converge there (A0 89.0 / 94.4 dB, phase margin 92 degrees), from `signoff sim runs/blocks.toml BENCH --corner fs_cold`.
+With the trip copy at 1.56 uA, the crossing runs of buffer_interstage_dc and stability at fs, 3.0 V, -40 C found no operating point (`make crossings`: gmin and source stepping failed, then the transient operating point stopped with a timestep too small at xbias.pg). A `.nodeset` on the bias block's ng (0.67 V) and rs (52 mV), the running state at that corner, lets Newton start near it; both benches then converge there (A0 89.0 / 94.4 dB, phase margin 92 degrees), from `signoff sim runs/blocks.toml BENCH --corner fs_cold`. The nodeset sits in those two benches and in the linearity bench, whose supplies are up at the operating point; inside the block it would also seed the benches that ramp their supplies from 0, where it slowed the settle bench's start at ss_cold.
