@@ -88,8 +88,11 @@ instantiates it.
        PMOS junctions into AVDD.
      - moderate
      - Pin rule: REFTOP and REFBOT at most AVDD + 0.3 V, for the datasheet.
-     - Pending: the datasheet and the crossing run with the references
-       applied first are not built yet.
+     - ``make avdd_ramp`` (reftop_early_ua, runs/avdd_ramp.txt): with AVDD
+       at 0 V REFTOP delivers 4.6 mA at tt, 4.1 mA at ss_cold and 5.9 mA at
+       ff_hot into the circuit, falling to 0.27 mA as AVDD passes 0.66 V
+       (tt), against 0.13 mA in operation. The pin rule stands; the
+       datasheet that states it is pending.
    * - R9
      - The top bench woke into code 0, the shortest wake.
      - moderate
@@ -247,6 +250,8 @@ instantiates it.
        cases. top takes a 25 ns maximum step with the clock and PWL edges as
        breakpoints, KLU and fewer saved vectors, and stops at 20.5 us:
        310 s against 1039 s at ss_cold on the same netlist, with the same
-       figures to 0.1 %.
+       figures to 0.1 %. signoff notes that the powerdown bench's operating
+       point comes from ngspice's transient fallback; its supplies start at
+       0 V and ramp, and its currents are averaged after 5 us.
      - .ci/run prints its wall and CPU time.
 

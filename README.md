@@ -70,40 +70,93 @@ bench instantiates fine_core.
 
 ## Results
 
-Every figure is from one `signoff run signoff/korladder.toml` on the
-schematic (junction areas from the kit, estimated wire loads) at the commit
-that added this table; linearity rows are the worst of 20 fixed-seed mismatch
-samples at each corner. Only the model row is open, so the run ends SIGNOFF
-OPEN.
+Every figure below is from the clean-clone `.ci/run` of commit 49b3228, that
+is one `signoff run` of signoff/korladder.toml and of signoff/fine_core.toml.
+fine_core is simulated from its extracted layout wherever a bench
+instantiates it (linearity, settle, top, powerdown, and the core_settle row);
+the other blocks are schematics with the kit's junction areas and estimated
+wire loads, and the stability and startup benches use buffer_interstage from
+its schematic. Linearity rows are the worst of 20 fixed-seed mismatch samples
+at each corner. Only the model row is open, so the korladder run ends SIGNOFF
+OPEN and the fine_core run SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| DNL (LSB) | 0.5 | 0.046 | 0.047 | 0.045 | met |
-| End-point INL (LSB) | 1.5 | 1.10 | 1.09 | 1.15 | met |
-| Smallest step (LSB) | > 0 | 0.958 | 0.957 | 0.958 | met |
-| Full-scale settling, worse edge (ns) | 1000 | 445 | 631 | 409 | met |
-| Wake-up (us) | 3.0 | 2.60 | 2.75 | 2.50 | met |
-| READY margin (ns) | > 0 | 552 | 294 | 705 | met |
-| Phase margin, even / odd / output (deg) | 55 | 99 / 99 / 78 | 103 / 103 / 80 | 87 / 87 / 74 | met |
-| Bias start-up (ns) | 500 | 323 | 344 | 308 | met |
-| Power-down current (nA) | 200 | | | 161 | met |
-| Power-down output (mV) | 1 | 0.0004 | 0.0000 | 0.0037 | met |
-| Active current (uA) | 600 | 547 | | | met |
-| Code error, whole circuit (LSB) | 1.0 | 0.046 | 0.017 | 0.24 | met |
+| DNL (LSB) | 0.5 | 0.029 | 0.029 | 0.035 | met |
+| End-point INL (LSB) | 1.5 | 0.55 | 0.55 | 0.61 | met |
+| Smallest step (LSB) | > 0 | 0.971 | 0.971 | 0.965 | met |
+| Full-scale settling, whole circuit, worse edge (ns) | 1000 | 437 | 621 | 431 | met |
+| Full-scale settling, fine core alone, extracted (ns) | 1000 | 397 | 580 | 400 | met |
+| Wake-up (us) | 3.0 | 2.55 | 2.65 | 2.50 | met |
+| READY margin (ns) | > 0 | 557 | 330 | 701 | met |
+| Phase margin, even / odd / output (deg) | 55 | 92 / 92 / 78 | 95 / 95 / 80 | 85 / 85 / 74 | met |
+| Bias start-up (ns) | 500 | 377 | 391 | 367 | met |
+| Power-down current (nA) | 200 | | | 152 | met |
+| Power-down output (mV) | 1 | 0.0004 | 0.0000 | 0.0036 | met |
+| Active current (uA) | 600 | 545 | | | met |
+| Code error, whole circuit (LSB) | 1.0 | 0.043 | 0.032 | 0.24 | met |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
 | Sequencer flow: routing violations, setup and hold slack (ns) | 0, > 0, > 0 | 0, 9.50, 0.098 | | | met |
 | Model against transistors, settling (%) | 15 | | | | pending, no model yet |
 
 The flow figures are the worse of its slow and fast corners with a 5 % derate.
-The model and the drawn fine core are not built yet; see signoff/pending,
-which CI prints. The 20 Ohm reference sources cost about
-2.6 mV at each end, a gain error that the end-point rows do not see.
+The 20 Ohm reference sources cost about 2.6 mV at each end, a gain error that
+the end-point rows do not see.
 
-One linearity sweep (1024 codes, one sample) takes 18 s at tt
-(`signoff sim signoff/korladder.toml linearity --corner tt --samples 0`). The
-whole `signoff run` took 24.5 minutes on 8 cores (89 minutes of CPU), and
-`.ci/run` on a clean clone with an empty HOME took 29.1 minutes, most of it
-the top bench at ss_cold.
+With the drawn core the worst INL fell from 1.15 LSB (schematic, the previous
+table) to 0.61 LSB. The extracted input pair is 32 devices a side, one for each
+finger, where the schematic has 8, and the kit draws its dL mismatch once for
+each device, so the drawn pair's simulated offset is smaller. The threshold
+term, which scales with area, is the same in both.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench, the stability bench and
+the linearity sweep (one nominal sample) at ten crossings of the
+specification's ranges (runs/blocks.toml): ss at 3.6 V and -40 C, ss at
+3.0 V and 125 C, ff at 3.0 V and 125 C, ff at 3.6 V and -40 C, sf and fs at
+3.0 V at both ends of temperature (DVDD 1.08 V), ss with bcs passives at
+-40 C and ff with wcs passives at 125 C. All 80 runs completed; the worst
+figures, from runs/crossings.txt, are:
+
+| Figure | Limit or aim | Worst | At |
+|---|---|---|---|
+| Interstage A0 at 0.400 V (dB) | 80 | 80.98 | ff_3v0_hot |
+| Interstage A0 at 1.424 V (dB) | 80 | 88.19 | ff_wcs_hot |
+| Output buffer A0 at 0.400 V (dB) |  | 82.7 | ff_3v0_hot |
+| bias_ok threshold, static, highest (V) | below 3.0 | 2.791 | ss_bcs_cold |
+| bias_ok threshold, static, lowest (V) |  | 2.092 | ff_wcs_hot |
+| Bias start-up (ns) | 500 | 450.9 | ss_3v0_hot |
+| bias_ok on the 10 us ramp (V) | below 3.0 | 2.874 | ss_bcs_cold |
+| Level shifter delay, rise (ns) | 20 | 14.31 | ss_3v0_hot |
+| DVDD monitor release of hold, lowest (V) | 0.6 (plan) | 0.5455 | ff_3v0_hot |
+| Phase margin, interstage (deg) | 55 | 85.65 | ff_3v0_hot |
+| Phase margin, output (deg) | 55 | 72.25 | ss_bcs_cold |
+| End-point INL, nominal (LSB) | 1.5 | 0.2732 | sf_hot |
+| DNL, nominal (LSB) | 0.5 | 0.01148 | ff_wcs_hot |
+| Smallest step (LSB) | > 0 | 0.9911 | ff_wcs_hot |
+
+Two limits are missed outside the locked corners, and both stand in
+signoff/pending: the DVDD monitor releases hold below the plan's 0.6 V at fast
+and hot corners (0.574 V at ff_hot, a figure of the first cut too), and on the
+100 us AVDD ramp (`make avdd_ramp`, runs/avdd_ramp.txt) READY rises before
+VOUT has settled at ff_hot, because the bias_ok threshold spreads from 2.09 to
+2.79 V over the crossings ([the detector note](doc/notes/bias-detector-spread.md)).
+
+### Planted faults
+
+| Fault | Plants | Caught by |
+|---|---|---|
+| buffer_output_small_cc | the output buffer's Miller capacitor at 20 x 20 um instead of 40 x 40 um | pm_out: 15.8 to 21.3 degrees at the three corners (CI run) |
+| fine_core_wide_rail | avdd and vss tracks of the drawn core widened to 0.85 um on their 0.8 um pitch | DRC of signoff/fine_core.toml: 10 violations of M4.e (CI run) |
+
+### CI time
+
+`.ci/run` on a clean clone of commit 49b3228 with an empty HOME took 1171 s
+(19.5 minutes) of wall time on 8 cores and 108 minutes of CPU, while two
+niced `make` runs of this project (crossings and AVDD ramp) shared the
+machine. The korladder spec rows took 833 s of that, linearity most of it:
+one extracted sweep takes about 50 to 60 s.
 
 ## Use
 

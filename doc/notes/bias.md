@@ -44,14 +44,15 @@ All figures come from `make bias`, recorded in runs/bias.txt, on the schematic. 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Start-up to 2 % of the final current, worse case (start_ns) | 372 | 394 | 366 |
-| After the supply ramp (ramp_ns) | 0 | 0 | 0 |
-| After enable (enable_ns) | 372 | 394 | 366 |
+| Start-up to 2 % of the final current, worse case (start_ns) | 377 | 391 | 367 |
+| After the supply ramp (ramp_ns) | 0 | 1.6 | 0 |
+| After enable (enable_ns) | 377 | 391 | 367 |
 | Core resistor voltage at the end (mV) | 62.5 | 50.6 | 82.4 |
-| AVDD at which bias_ok rises on the ramp (V) | 2.47 | 2.73 | 2.13 |
-| EN to bias_ok (ns) | 238 | 335 | 238 |
-| EN to buf_en (ns) | 700 | 800 | 700 |
-| Core back within 2 % after buf_en (ns) | 98 | 110 | 90 |
+| AVDD at which bias_ok rises on the 10 us ramp (V) | 2.58 | 2.82 | 2.28 |
+| AVDD at which bias_ok rises, static (bias_detector, V) | 2.49 | 2.72 | 2.19 |
+| EN to bias_ok (ns) | 264 | 372 | 238 |
+| EN to buf_en (ns) | 750 | 850 | 699 |
+| Core back within 2 % after buf_en (ns) | 98 | 111 | 90 |
 | Even / odd buffer supply within 2 % after buf_en (ns) | 1296 / 1292 | 1603 / 1594 | 1073 / 1073 |
 | Output buffer supply within 2 % after buf_en (ns) | 467 | 703 | 723 |
 | AVDD current with EN low, whole bench (nA) | 5.0 | 4.1 | 87.5 |

@@ -27,3 +27,5 @@ These come from the new deck (schematic, `signoff sim signoff/korladder.toml top
     python3 -m korladder.wake --start 6.025e-6 --codes 0,1023,512,511,31,32,33,992,341,682 --code-change-wake 2
 
 The tests cover a change inside the hold with known times, a change after READY (the first cut's case at ff_hot), a change before buf_en, a register that follows the code while it should hold, a missing second wake and a READY that rises before buf_en.
+
+As built: [korladder](../../README.md).

@@ -44,3 +44,5 @@ One run of the bench through signoff, timed with /usr/bin/time, on the netlists 
 | ff_hot | 321 | 2.4995 | 700.7 | 0.2361 | 785.3 |
 
 The active current is a row at tt alone, and the figures at the other corners are printed for reference only.
+
+As built: [korladder](../../README.md).

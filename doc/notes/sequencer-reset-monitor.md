@@ -10,3 +10,5 @@ After the first check, 1 ns into the power-on reset, the test now checks all thi
 | copy with buf_en loaded from a bit past the top of the counter | 0 | 1 (buf_en unknown at 775 ns) |
 
 The patched copy was built outside the repository. Its buf_en is unknown while the buffer count runs and is set again when the count ends, so it was known at every one of the four moments.
+
+As built: [sequencer](sequencer.md).

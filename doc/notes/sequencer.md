@@ -90,3 +90,4 @@ The korladder README (Results) gives 0 failures and 0 unknown outputs, and 0 rou
 - [vlnggen library name](sequencer-vlnggen-library-name.md)
 - [Smoke bench thresholds](sequencer-smoke-threshold.md)
 - [Testbench hang on a missing edge](sequencer-testbench-hang.md)
+- [Reset test counting every output change](sequencer-reset-monitor.md)

@@ -17,3 +17,5 @@ A waveform with a valid header and one unreadable number (tests/cases/garbled_to
 ## Worst code in both orders
 
 The linearity test of the worst-value search had a case that repeated another, so only one order was checked. It now takes the worst of three values with the largest at either end, and a full sweep with point errors of +0.25 LSB and -0.40 LSB at codes 300 and 700, then with the two swapped. The reported INL code must follow the larger error.
+
+As built: [korladder](../../README.md).
