@@ -70,8 +70,9 @@ bench instantiates fine_core.
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit 49b3228, that
-is one `signoff run` of signoff/korladder.toml and of signoff/fine_core.toml.
+Every figure below is from the clean-clone `.ci/run` of commit 14cb17a, that
+is one `signoff run` of signoff/korladder.toml and of signoff/fine_core.toml
+(an earlier run of commit 49b3228 gave the same figures).
 fine_core is simulated from its extracted layout wherever a bench
 instantiates it (linearity, settle, top, powerdown, and the core_settle row);
 the other blocks are schematics with the kit's junction areas and estimated
@@ -152,11 +153,11 @@ VOUT has settled at ff_hot, because the bias_ok threshold spreads from 2.09 to
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 49b3228 with an empty HOME took 1171 s
-(19.5 minutes) of wall time on 8 cores and 108 minutes of CPU, while two
-niced `make` runs of this project (crossings and AVDD ramp) shared the
-machine. The korladder spec rows took 833 s of that, linearity most of it:
-one extracted sweep takes about 50 to 60 s.
+`.ci/run` on a clean clone of commit 14cb17a with an empty HOME took 1283 s
+(21.4 minutes) of wall time on 8 cores and 121 minutes of CPU, on an otherwise
+idle machine. The korladder spec rows took 930 s of that, linearity most of
+it: one sweep with the extracted core takes about 50 to 60 s. The run of
+commit 49b3228 took 1171 s and 108 minutes of CPU.
 
 ## Use
 
