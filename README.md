@@ -57,8 +57,8 @@ fine_core is drawn by layout/fine_core.py (gdstk, with the kit's PCells made
 one at a time through KLayout's Python module) into build/gds/fine_core.gds.
 The two interstage buffers are mirrored about the fine string; each input pair
 is one common-centroid row with dummies (D ABBA x4 D), and each mirror load
-another (D ABBA D). The core is 539.9 x 261.6 um. signoff/fine_core.toml
-checks it with the kit's DRC deck (0 errors), LVS (108 devices and 41 ports
+another (D ABBA D). The core is 539.9 x 261.6 um. In the CI run below,
+signoff/fine_core.toml checks it with the kit's DRC deck (0 errors), LVS (108 devices and 41 ports
 match) and Magic's capacitance extraction (4.28 pF of wiring), and judges the
 locked settle row on the extracted core alone (benches/core_settle.sp).
 tools/kit_rules.py measures LU.b and the wide-metal spacing rules on every
@@ -117,8 +117,9 @@ the linearity sweep (one nominal sample) at ten crossings of the
 specification's ranges (runs/blocks.toml): ss at 3.6 V and -40 C, ss at
 3.0 V and 125 C, ff at 3.0 V and 125 C, ff at 3.6 V and -40 C, sf and fs at
 3.0 V at both ends of temperature (DVDD 1.08 V), ss with bcs passives at
--40 C and ff with wcs passives at 125 C. All 80 runs completed; the worst
-figures, from runs/crossings.txt, are:
+-40 C and ff with wcs passives at 125 C. The blocks are schematics, and
+fine_core is extracted in the linearity sweep. All 80 runs completed; the
+worst figures, from runs/crossings.txt, are:
 
 | Figure | Limit or aim | Worst | At |
 |---|---|---|---|

@@ -31,6 +31,6 @@ A first try cut Rd to 182 kOhm. That lowered the threshold, but it also raised I
 | ss, bcs rppd, -40 C, 3.0 V | 2.87 V | 376 ns |
 | ff_hot | 2.28 V | 238 ns |
 
-These come from `signoff sim` of startup (signoff/korladder.toml) and bias_startup (runs/blocks.toml) on the schematic. The static thresholds over every corner and crossing are in runs/bias_detector.txt, and the whole circuit on the slow AVDD ramp is run by `make avdd_ramp`; [the spread note](bias-detector-spread.md) compares the two. The slow-ramp table above is from the first cut and was not run again.
+These come from `signoff sim` of startup (signoff/korladder.toml) and bias_startup (runs/blocks.toml) on the schematic. The static thresholds (bias_detector) are recorded in runs/bias.txt at the locked corners and in runs/crossings.txt at the crossings, and the whole circuit on the slow AVDD ramp is run by `make avdd_ramp`; [the spread note](bias-detector-spread.md) compares the two. The slow-ramp table above is from the first cut and was not run again.
 
 As built: [bias](bias.md).

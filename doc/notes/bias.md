@@ -65,3 +65,4 @@ The last row is the AVDD current of everything in the bench, averaged from 25 to
 - [Power-down current](bias-powerdown.md)
 - [bias_ok detector](bias-detector.md)
 - [Detector threshold spread](bias-detector-spread.md)
+- [One sequencer a run in the start-up bench](bias-startup-cosim-instances.md)
