@@ -2,11 +2,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build gmid cosim regular layout picture rules pytest signoff test sim clean blocks crossings avdd_ramp
+.PHONY: all build gmid cosim model regular layout picture rules pytest signoff test sim clean blocks crossings avdd_ramp model_records model_fault curves
 
 all: build
 
-build: gmid cosim layout
+build: gmid cosim model layout
 
 # gm/ID tables from the kit, for the sizing script
 gmid:
@@ -15,6 +15,11 @@ gmid:
 # sequencer library for d_cosim
 cosim:
 	$(MAKE) -C rtl cosim
+
+# Verilog-A model, for the model bench and its records
+model:
+	mkdir -p build/model
+	openvaf model/korladder.va -o build/model/korladder.osdi
 
 # strings and trees
 regular:
@@ -87,3 +92,53 @@ crossings: build
 # applied before AVDD
 avdd_ramp: build
 	$(RECORD) runs/blocks.toml runs/avdd_ramp.txt --benches ramp --corners $(CORNERS)
+
+# Datasheet curves in doc/, their runs in runs/curves.txt
+curves: build
+	@rm -rf build/curves; mkdir -p build/curves
+	@run() { bench=$$1; corner=$$2; jobs=$$3; shift 3; out=build/curves/$$bench-$$corner; \
+	  echo "$$ signoff sim signoff/korladder.toml $$bench --corner $$corner $$*" | sed 's/ *$$//' > $$out.txt; \
+	  signoff sim signoff/korladder.toml $$bench --corner $$corner "$$@" --out $$out -j $$jobs > $$out.log 2>&1; \
+	  status=$$?; sed 's/^/  /' $$out.log >> $$out.txt; \
+	  if [ $$status -ne 0 ]; then echo "  exit status $$status" >> $$out.txt; fi; }; \
+	echo "linearity at ff_hot (20 samples) and top at tt"; \
+	run linearity ff_hot 2 --samples 20 & run top tt 1 & wait; \
+	echo "settle at tt, ss_cold and ff_hot"; \
+	run settle tt 1 & run settle ss_cold 1 & run settle ff_hot 1 & wait; \
+	cat build/curves/linearity-ff_hot.txt build/curves/settle-tt.txt build/curves/settle-ss_cold.txt \
+	  build/curves/settle-ff_hot.txt build/curves/top-tt.txt > runs/curves.txt; \
+	if grep -q "^  exit status" runs/curves.txt; then echo "curves: a run failed, see runs/curves.txt" >&2; exit 1; fi
+	$(PYTHON) tools/curves.py build/curves
+
+# MODEL RECORDS
+# The model's block runs at tt, nominal and with 30 mismatch samples, then
+# 1000 model samples drawn from their sigmas and the model's spectra.
+MODEL_RECORDS := build/model_records
+
+model_records: build
+	rm -rf $(MODEL_RECORDS)
+	mkdir -p $(MODEL_RECORDS)
+	signoff sim runs/blocks.toml model_blocks --corner tt --samples 0 --out $(MODEL_RECORDS)/nominal -j 1 > $(MODEL_RECORDS)/nominal.log
+	signoff sim runs/blocks.toml model_blocks --corner tt --samples 30 --out $(MODEL_RECORDS)/mismatch -j 4 > $(MODEL_RECORDS)/mismatch.log
+	$(PYTHON) -m korladder.distribution $$(find $(MODEL_RECORDS)/nominal -name model.json) \
+	  $$(find $(MODEL_RECORDS)/mismatch -name model.json | sort) \
+	  --work $(MODEL_RECORDS)/draws --table runs/model_draws.csv > $(MODEL_RECORDS)/distribution.log
+	{ echo "$$ signoff sim runs/blocks.toml model_blocks --corner tt --samples 0"; cat $(MODEL_RECORDS)/nominal.log; \
+	  echo "$$ signoff sim runs/blocks.toml model_blocks --corner tt --samples 30"; cat $(MODEL_RECORDS)/mismatch.log; \
+	  echo "$$ python3 -m korladder.distribution (nominal and 30 mismatch parameter files)"; cat $(MODEL_RECORDS)/distribution.log; } > runs/model.txt
+	cat runs/model.txt
+
+# The model bench at tt on a copy of the tree with the coarse-string fault
+# applied, which shows the model figures that the fault moves.
+MODEL_FAULT := build/model_fault
+
+model_fault: build
+	rm -rf $(MODEL_FAULT)
+	mkdir -p $(MODEL_FAULT)/tree/build
+	git ls-files | tar -cf - -T - | tar -xf - -C $(MODEL_FAULT)/tree
+	cp -r build/gds build/model $(MODEL_FAULT)/tree/build/
+	cd $(MODEL_FAULT)/tree && patch -p1 < tests/faults/coarse_string_narrow_unit.patch
+	cd $(MODEL_FAULT)/tree && signoff sim signoff/korladder.toml model --corner tt --out build/sim -j 1 > ../model.log
+	{ echo "$$ patch -p1 < tests/faults/coarse_string_narrow_unit.patch (on a copy of the tree)"; \
+	  echo "$$ signoff sim signoff/korladder.toml model --corner tt"; cat $(MODEL_FAULT)/model.log; } > runs/model_fault.txt
+	cat runs/model_fault.txt
