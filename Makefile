@@ -112,7 +112,8 @@ curves: build
 
 # MODEL RECORDS
 # The model's block runs at tt, nominal and with 30 mismatch samples, then
-# 1000 model samples drawn from their sigmas and the model's spectra.
+# 1000 model samples drawn from their sigmas, the model's spectra, and the
+# model's two figures in doc/.
 MODEL_RECORDS := build/model_records
 
 model_records: build
@@ -127,6 +128,7 @@ model_records: build
 	  echo "$$ signoff sim runs/blocks.toml model_blocks --corner tt --samples 30"; cat $(MODEL_RECORDS)/mismatch.log; \
 	  echo "$$ python3 -m korladder.distribution (nominal and 30 mismatch parameter files)"; cat $(MODEL_RECORDS)/distribution.log; } > runs/model.txt
 	cat runs/model.txt
+	$(PYTHON) tools/curves.py --model $(MODEL_RECORDS)
 
 # The model bench at tt on a copy of the tree with the coarse-string fault
 # applied, which shows the model figures that the fault moves.
@@ -140,5 +142,6 @@ model_fault: build
 	cd $(MODEL_FAULT)/tree && patch -p1 < tests/faults/coarse_string_narrow_unit.patch
 	cd $(MODEL_FAULT)/tree && signoff sim signoff/korladder.toml model --corner tt --out build/sim -j 1 > ../model.log
 	{ echo "$$ patch -p1 < tests/faults/coarse_string_narrow_unit.patch (on a copy of the tree)"; \
-	  echo "$$ signoff sim signoff/korladder.toml model --corner tt"; cat $(MODEL_FAULT)/model.log; } > runs/model_fault.txt
+	  echo "$$ signoff sim signoff/korladder.toml model --corner tt"; cat $(MODEL_FAULT)/model.log; \
+	  echo "every figure the bench printed:"; cat $(MODEL_FAULT)/tree/build/sim/spec/model/tt/command.log; } > runs/model_fault.txt
 	cat runs/model_fault.txt

@@ -206,7 +206,7 @@ def model_card(params, name="korladder_model"):
 
 def dc_transfer(params, run, name="model_transfer"):
     """The model's output at every code, from a DC sweep."""
-    run = Path(run)
+    run = Path(run).resolve()
     (run / "model.card").write_text(model_card(params))
     run_deck(compose(BENCHES / "model_transfer.sp", run, includes=[header_params(run)]), run, name)
     return read_sweep(run / "model_transfer.dat")
@@ -221,7 +221,7 @@ def header_params(run, dvdd=1.2):
 
 
 def model_step(params, run):
-    run = Path(run)
+    run = Path(run).resolve()
     (run / "model.card").write_text(model_card(params))
     run_deck(compose(BENCHES / "model_step.sp", run, includes=[header_params(run)]), run, "model_step")
     times, volts = read_waveform(run / "model_step.dat")
@@ -263,7 +263,7 @@ def spectrum_figures(volts, cycles):
 
 def model_tone(params, run, samples=TONE_SAMPLES, cycles=TONE_CYCLES, name="model_tone"):
     """Output at the end of every update period for a sine code, and its spectrum."""
-    run = Path(run)
+    run = Path(run).resolve()
     dvdd = float(os.environ.get("SIGNOFF_DVDD", 1.2))
     (run / "model.card").write_text(model_card(params))
     (run / "tone_code.sp").write_text(bit_sources(tone_codes(samples, cycles), dvdd))

@@ -68,6 +68,27 @@ bench instantiates fine_core.
 
 ![fine_core](doc/fine_core.png)
 
+## Model
+
+model/korladder.va is a Verilog-A model of the DAC, compiled by OpenVAF in
+the build (`make model`). It reads the code bits as voltages and follows the
+circuit: the 33 coarse taps, the even and odd trees, each interstage buffer's
+offset and gain error, the fine interpolation with its reversal at odd coarse
+codes, the output buffer's offset, and three slew-limited first-order state
+nodes with a slew rate and a time constant for each edge. The model bench
+(`python3 -m korladder.model`) takes every parameter from three block runs at
+its corner (the coarse string, the extracted interstage pair in its real
+coarse path and load, the output buffer into 2 pF), then compares the model's
+full-scale step with the transistors' own at the same corner and prints the
+model's SFDR for a 10 kHz tone. [The model note](doc/notes/model.md) gives
+the equations, the parameters and figures at each corner, and
+[the settling note](doc/notes/model-settling.md) the two first cuts that
+missed.
+
+`make model_records` (outside CI) draws 1000 model samples from the unit and
+offset sigmas of 30 mismatch block runs at tt and records their INL, DNL and
+yield, and the model's spectra, in runs/model.txt.
+
 ## Results
 
 Every figure below is from the clean-clone `.ci/run` of commit 14cb17a, that
@@ -147,10 +168,19 @@ VOUT has settled at ff_hot, because the bias_ok threshold spreads from 2.09 to
 
 ### Planted faults
 
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the
+tree; the first lines of each say that it is a deliberate test bug.
+
 | Fault | Plants | Caught by |
 |---|---|---|
 | buffer_output_small_cc | the output buffer's Miller capacitor at 20 x 20 um instead of 40 x 40 um | pm_out: 15.8 to 21.3 degrees at the three corners (CI run) |
+| coarse_string_narrow_unit | one coarse-string unit, between taps 15 and 16, drawn 7 um wide instead of 14 um | function_tt: 15.5 LSB code error (CI run). The model moves with it: at tt its tap error is 15.4 mV, its INL 15.5 LSB against 0.003 and its SFDR 37.9 dB against 79.1 dB, while model_settle still agrees within 3.0 % (`make model_fault`, runs/model_fault.txt) |
+| sequencer_short_ready_count | rtl/sequencer.sv reloads its counter to 1 instead of 0 as buf_en rises, so READY follows buf_en by 35 periods instead of 36 | the sequencer testbench (`make -C rtl tb`): READY 50 ns early and code_q moving inside the hold window in every wake, 6 failures at the first seed (CI run) |
 | fine_core_wide_rail | avdd and vss tracks of the drawn core widened to 0.85 um on their 0.8 um pitch | DRC of signoff/fine_core.toml: 10 violations of M4.e (CI run) |
+
+The sequencer testbench stops on its first failing seed with a non-zero exit,
+so signoff cannot read a failure count from it under the fault; that fault is
+a command entry that runs the testbench and looks for its failure message.
 
 ### CI time
 

@@ -1,0 +1,281 @@
+# korladder datasheet
+
+korladder is a 10-bit, 1 MS/s setpoint DAC on IHP SG13G2 that sets the trip
+level of an on-die droop detector. It is a buffered two-step resistor string.
+A 32-unit coarse string between REFBOT and REFTOP gives an adjacent tap pair,
+two matched interstage buffers force that pair across a 32-unit fine string,
+and an output buffer drives VOUT. The analog core runs on AVDD with sg13_hv
+devices and rppd resistors. A small sequencer on DVDD registers the code and
+wakes the bias, the buffers and READY in turn. Nothing is trimmed.
+
+VOUT is REFBOT + CODE x (REFTOP - REFBOT) / 1024, so one LSB is 1.0 mV with
+the nominal references, and code 1023 gives 1.423 V. The output is monotonic
+at every code.
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| CODE[9:0] | input | DVDD | Code, straight binary, taken on the rising edge of CLK. CODE[9:5] selects the coarse tap pair and CODE[4:0] the fine tap. |
+| EN | input | DVDD | High wakes the DAC. Low powers it down and clears the sequencer at once, with no clock needed. Asynchronous to CLK. |
+| CLK | input | DVDD | 20 MHz. The wake-up is counted in its periods. |
+| READY | output | DVDD | Rises when VOUT has settled to the code held during wake-up, falls with EN or when the bias is lost. |
+| REFTOP | analog input | AVDD | Top reference, 1.424 V. |
+| REFBOT | analog input | AVDD | Bottom reference, 0.400 V. |
+| VOUT | analog output | AVDD | Buffered output into 2 pF, pulled to VSS when powered down. |
+| AVDD | supply | | Analog supply, 3.0 to 3.6 V. |
+| DVDD | supply | | Logic supply, 1.2 V. |
+| VSS | ground | | Common ground of both domains. |
+
+## Block diagram
+
+```
+ CODE[9:0] EN CLK (DVDD)                       bias_ok, dvdd_ok
+      |     |   |                      +---------------------------+
+   +--v-----v---v--+  code_q, bias_en, buf_en   +-------------+----+
+   |   sequencer   |--------------------------->| 12 level shifters | dvdd_monitor
+   +-------+-------+                            +--+----------+-----+
+           | READY                                 | c[4:0]   | f[4:0]
+ REFTOP -+ coarse_string (32 x 250 Ohm) +- REFBOT |          |
+      tree_odd <----------------------------------+          |
+         |         tree_even <-----------------------+       |
+   +-----v---------------v-----------------+                  |
+   | fine_core: buffer_interstage x2       |                  |
+   |   n32 o--- fine_string (32 x 1 kOhm) ---o n0             |
+   +---------------------+-----------------+                  |
+                         | n0..n32                            |
+                     tree_fine <------------------------------+
+                         |
+                   buffer_output ---> VOUT (2 pF)      bias ---> three buffers
+```
+
+The internal signals between the sequencer and the analog macro are:
+
+| Signal | From | To | Function |
+|---|---|---|---|
+| code_q[9:0] | sequencer | code level shifters | registered code |
+| bias_en | sequencer | enable level shifter | releases the bias |
+| buf_en | sequencer | enable level shifter | releases the three buffers |
+| bias_ok | bias | sequencer | bias current near its final value and AVDD above the detector threshold |
+| dvdd_ok | dvdd_monitor | sequencer | low while DVDD or AVDD is absent, clears the sequencer |
+
+At each coarse boundary one interstage buffer keeps its tap and the fine code
+reverses, so DNL there is only the offset difference of the two buffers over
+32. End-point INL carries that offset difference at every odd tap, which is
+why the input pairs are sized by area (2000 um2 a side).
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| AVDD | 3.0 | 3.3 | 3.6 | V |
+| DVDD | 1.08 | 1.2 | 1.32 | V |
+| REFBOT | | 0.400 | | V |
+| REFTOP | | 1.424 | | V |
+| REFTOP, REFBOT source impedance | | 20 | | Ohm |
+| VOUT load | | | 2 | pF |
+| CLK frequency | | 20 | | MHz |
+| Code update rate | | | 1 | MS/s |
+| Temperature | -40 | | 125 | C |
+
+Every testbench feeds each reference through 20 Ohm with 10 pF at the pin,
+and every digital input through 1 kOhm with 1 ns edges. The coarse string
+draws about 0.13 mA from REFTOP in operation (117 to 139 uA in `make
+avdd_ramp`, runs/avdd_ramp.txt).
+
+REFTOP and REFBOT must stay at or below AVDD + 0.3 V at all times, including
+power-up and power-down. A reference above AVDD forward-biases the PMOS
+junctions of the trees into AVDD. With the references up and AVDD at 0 V,
+REFTOP delivers 4.6 mA at tt, 4.1 mA at ss_cold and 5.9 mA at ff_hot into the
+chip (`make avdd_ramp`, runs/avdd_ramp.txt). The reference source must
+therefore follow AVDD up, or be held off until AVDD is present.
+
+The figures are judged at three corners:
+
+| Corner | Process | AVDD (V) | DVDD (V) | Temperature (C) | Passives |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 | 1.2 | 27 | typical |
+| ss_cold | ss | 3.0 | 1.08 | -40 | wcs |
+| ff_hot | ff | 3.6 | 1.32 | 125 | bcs |
+
+## Electrical characteristics
+
+The table holds every locked row of the specification for korladder and for
+the drawn fine core. Each figure is the worst at its corner. Linearity rows
+are the worst of 20 fixed-seed mismatch samples at each corner. The margin is
+the distance of the worst figure from its limit, in the row's unit, and a
+negative margin is marked missed. A dash marks a corner at which the
+specification does not state the row, and "not run" marks a row that the
+named run did not measure. The SFDR row is a stretch row and gates nothing.
+
+The source column says what was simulated:
+
+| Source | Benches | Netlist |
+|---|---|---|
+| extracted fine_core, schematic blocks | linearity, settle, top, powerdown | fine_core from its drawn layout (Magic, capacitance only), the other blocks from schematics |
+| schematic | stability, startup | schematics, buffer_interstage on its own |
+| extracted | core_settle | the drawn fine core alone, in its real coarse path and load |
+| model from block runs, extracted fine_core | model | Verilog-A model with parameters from block runs at the same corner, against transistor runs with fine_core extracted |
+| RTL | sequencer | the sequencer RTL in Verilator (self-checking testbench) and Icarus (reset test) |
+| routed netlist | flow | the sequencer after the stock OpenROAD flow, timed at its slow and fast corners with a 5 % derate |
+
+<!-- electrical table: written by tools/datasheet.py -->
+Not written yet. The table is written from one `signoff run` of each
+configuration by tools/datasheet.py.
+<!-- end of electrical table -->
+
+## Curves
+
+The curves are made by `make curves`, which records its runs in
+runs/curves.txt, except the two model curves, which come from the model's
+make target and its record runs/model.txt.
+
+![INL and DNL against code](inl_dnl.png)
+
+INL and DNL against code at ff_hot over 20 mismatch samples, from `signoff
+sim` of the linearity bench with fine_core extracted.
+
+![Full-scale settling](settle.png)
+
+A full-scale step, code 0 to 1023 and back, from `signoff sim` of the settle
+bench at tt, ss_cold and ff_hot with fine_core extracted.
+
+![Wake-up](wake.png)
+
+Wake-up with READY and a code change during it, from `signoff sim` of the
+top bench at tt.
+
+![Timing](timing.png)
+
+The timing of EN, CLK, CODE and READY through a wake-up, idealised and drawn
+by `make curves` from the sequencer's cycle counts rather than from a
+simulation.
+
+![Model spectrum](model_spectrum.png)
+
+The model's spectrum of a 10 kHz tone at 1 MS/s, from the model's run.
+
+![Model INL](model_inl.png)
+
+The distribution of the model's INL over 1000 mismatch samples, from the
+model's run.
+
+![fine_core](fine_core.png)
+
+The drawn fine core, 539.9 x 261.6 um, from `make picture`.
+
+## Behaviour
+
+Figures in this section are from the clean-clone CI run of commit 14cb17a
+(one `signoff run` of each configuration) unless another run is named.
+
+### Code updates
+
+The sequencer takes CODE on every rising edge of CLK and passes it through
+the level shifters to the trees. The sequencer is timed with CODE arriving
+1 to 10 ns after a rising CLK edge, and the routed sequencer meets its
+constraints with 9.50 ns of setup and 0.098 ns of hold slack on its worst
+paths. VOUT then settles within 1 us. The worse full-scale edge settles to
+0.5 LSB in 621 ns (ss_cold), and the code error at the end of each 1 us
+update period is at most 0.24 LSB (ff_hot).
+
+### Wake-up
+
+| Step | Event | Clock edge or time |
+|---|---|---|
+| 1 | EN rises | 0 |
+| 2 | bias_en rises, bias released | second CLK edge after EN |
+| 3 | bias_ok rises | after the bias core settles (within 2 % of its current 367 to 391 ns after EN) |
+| 4 | bias_ok synchronised | second CLK edge after bias_ok |
+| 5 | buf_en rises, buffers released, code register holds | 8 periods (400 ns) after step 4 |
+| 6 | READY rises, code register released | 36 periods (1.8 us) after buf_en |
+
+The wake-up from EN to VOUT within 1 LSB with READY high takes 2.55 us at tt,
+2.65 us at ss_cold and 2.50 us at ff_hot, against 3.0 us. READY rises 330 ns
+(ss_cold) or more after VOUT has settled to 0.5 LSB. CLK must run during the
+wake-up, since the sequencer counts its edges.
+
+If bias_ok falls while the DAC is awake, buf_en and READY fall on the third
+CLK edge after it. The bias stays enabled, and the sequence restarts at
+step 4 when bias_ok returns.
+
+### Code change during wake-up
+
+The code register follows CODE until the edge that raises buf_en. It then
+holds the code taken on that edge until READY has risen, and takes CODE again
+on the first edge after READY. A user who changes CODE during the hold sees
+READY rise with VOUT at the held code, and then VOUT move to the new code
+within one update period, as for any code change. READY stays high during
+that step. VOUT reaches a code written during the wake-up one update period
+after the first CLK edge that follows READY.
+
+The top bench checks this in its second wake at every corner. CODE moves from
+0 to 1023 between 326 and 426 ns before READY (`signoff sim` of the top bench
+at each corner, in the note Top bench: code change inside the register hold,
+section Fix), and VOUT must be within 0.5 LSB of code 0 before READY rises.
+
+### Power-down
+
+EN low clears every register of the sequencer asynchronously. bias_en,
+buf_en, READY and the registered code fall within gate delays, the level
+shifters turn the bias and the three buffers off, and the output buffer pulls
+VOUT to ground. The power-down current from AVDD is 152 nA at ff_hot against
+200 nA, and VOUT stays within 0.0036 mV of ground. CLK may stop while EN is
+low. The next rise of EN starts a full wake-up.
+
+### DVDD absent
+
+While DVDD is absent the DVDD monitor, which runs on AVDD, holds every one of
+the 12 level-shifter latches in its off state, so neither the bias nor a
+buffer can wake and no code line rests mid-rail. dvdd_ok is low and keeps the
+sequencer cleared. VOUT stays low with DVDD absent and while DVDD ramps up
+over 100 us with EN low. Both cases are in the power-down bench, within the
+0.0036 mV above.
+
+When DVDD collapses with AVDD up, the monitor raises hold again within 0.47 to
+0.78 us of the start of a 1 us fall (`make dvdd_monitor`, runs/dvdd_monitor.txt,
+schematic).
+
+## What the figures do not cover
+
+- Noise. ngspice has no periodic noise analysis and its devices are silent in
+  transient, so the noise of this clocked circuit could only be estimated
+  from .noise. The project has no .noise figure, so no noise figure is given.
+- Body-effect mismatch. The interstage input pairs have their wells tied to
+  AVDD, and the kit's mismatch models give such a pair no body-effect term.
+  The linearity rows include no mismatch of the body effect.
+- Layout of the other blocks. Only fine_core is drawn and extracted. The
+  strings, trees, output buffer, bias, level shifters and monitor are
+  simulated from schematics with the kit's junction areas and estimated wire
+  loads.
+- INL of the drawn core. The worst INL fell from 1.15 LSB on the schematic
+  (`signoff run` of commit f1a491b) to 0.61 LSB with the extracted core
+  (commit 14cb17a). The extracted input pair is 32 devices a side, one for
+  each finger, where the schematic has 8, and the kit draws its dL mismatch
+  once for each device, so the drawn pair's simulated offset is smaller. The
+  threshold term, which scales with area, is the same in both. Both figures
+  are within the 1.5 LSB limit.
+- Gain error. The 20 Ohm reference sources cost about 2.6 mV at each end of
+  the range (commit 14cb17a). The end-point rows do not see it, and no row
+  limits it.
+- Rows stated at one corner. The power-down current is judged at ff_hot
+  alone and the active current (545 uA against 600 uA) at tt alone.
+
+## Open items
+
+These stand on the project's pending list and a user must design around them.
+
+- Slow AVDD ramp at ff_hot. With EN high during a 100 us AVDD ramp, READY
+  rose 6050 ns before VOUT had settled at ff_hot (READY at AVDD 2.28 V, VOUT
+  settled at 2.50 V), while at tt and ss_cold READY came 283 and 221 ns after
+  it (`make avdd_ramp`, runs/avdd_ramp.txt, fine_core extracted). The bias_ok
+  detector's threshold spreads from 2.09 to 2.79 V over the corner crossings
+  (bias_ok detector: threshold spread against the slow AVDD ramp, Attempts).
+  To avoid this, assert EN only once AVDD is within its operating range.
+- DVDD monitor trip. The monitor releases hold at DVDD 0.703 V at tt,
+  0.789 V at ss_cold and 0.574 V at ff_hot (`make dvdd_monitor`,
+  runs/dvdd_monitor.txt, schematic), and at 0.545 V at ff, 3.0 V, 125 C
+  (`make crossings`, runs/crossings.txt), against an aim of 0.6 V. At fast,
+  hot corners the sequencer can thus leave reset below the DVDD range in
+  which the logic is timed. Hold EN low until DVDD is within its operating
+  range.
