@@ -53,8 +53,8 @@ def command(bench, corner, extra=""):
     return text.strip()
 
 
-def caption(figure, text):
-    lines = textwrap.wrap(f"tools/curves.py (make curves): {text}", 170)
+def caption(figure, text, target="make curves"):
+    lines = textwrap.wrap(f"tools/curves.py ({target}): {text}", 170)
     figure.text(0.01, 0.006, "\n".join(lines), fontsize=7, color="0.35", va="bottom")
 
 
@@ -436,8 +436,8 @@ def model_spectrum(records, out):
                    "nominal parameters at tt", loc="left")
     axes.legend(loc="upper right")
     figure.tight_layout(rect=(0, CAPTION_SPACE + 0.02, 1, 1))
-    caption(figure, "make model_records (runs/model.txt): the Verilog-A model with its block runs at tt "
-                    "(fine_core extracted), output sampled at the end of each update period")
+    caption(figure, "runs/model.txt, the Verilog-A model with its block runs at tt (fine_core extracted), "
+                    "output sampled at the end of each update period", target="make model_records")
     save(figure, out / "model_spectrum.png")
 
 
@@ -459,8 +459,8 @@ def model_inl(out):
     inl_axes.set_ylabel("Model samples")
     figure.suptitle(f"Model linearity over {table.size} mismatch samples at tt", x=0.01, ha="left", fontsize=10)
     figure.tight_layout(rect=(0, CAPTION_SPACE + 0.02, 1, 1))
-    caption(figure, "make model_records (runs/model.txt, runs/model_draws.csv): unit and offset sigmas from 30 "
-                    "mismatch block runs at tt, 1000 model draws")
+    caption(figure, "runs/model.txt and runs/model_draws.csv, unit and offset sigmas from 30 mismatch block "
+                    "runs at tt, 1000 model draws", target="make model_records")
     save(figure, out / "model_inl.png")
 
 
