@@ -139,7 +139,7 @@ def main(argv=None):
     counts, _ = numpy.histogram(inl, edges)
     print("inl histogram (LSB, draws): " + ", ".join(f"{a:.1f}-{b:.1f}: {n}" for a, b, n in zip(edges, edges[1:], counts)))
     if args.table:
-        args.table.write_text("draw,inl_lsb,dnl_lsb\n" + "".join(f"{i},{a:.5f},{b:.5f}\n" for i, a, b in rows))
+        args.table.write_text("# written by make model_records (korladder/distribution.py)\ndraw,inl_lsb,dnl_lsb\n" + "".join(f"{i},{a:.5f},{b:.5f}\n" for i, a, b in rows))
     return 0
 
 

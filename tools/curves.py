@@ -445,7 +445,8 @@ def model_inl(out):
     path = ROOT / "runs" / "model_draws.csv"
     if not path.is_file():
         raise SystemExit(f"curves: no {path}; run make model_records")
-    table = np.genfromtxt(path, delimiter=",", names=True)
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    table = np.genfromtxt(lines, delimiter=",", names=True)
     if table.size == 0 or np.isnan(table["inl_lsb"]).any():
         raise SystemExit(f"curves: {path} is empty or garbled")
     figure, (inl_axes, dnl_axes) = plt.subplots(1, 2, figsize=(WIDTH, 3.6))
