@@ -61,10 +61,12 @@ instantiates it.
      - Both edges printed and the worse judged. The rising slew was in fact
        set by the second stage and the Miller node's swing; cascode
        compensation and a pull-up mirrored from the first stage bring the
-       worse full-scale settling to 631 ns at ss_cold. The model, with
-       separate rates, is not built yet.
+       worse full-scale settling to 631 ns at ss_cold. The model takes
+       each edge's slew rate from the block's own full step, because the
+       rising edge dips after its fast first part and its 20 to 80 % rate
+       put the model 31 % fast at tt (doc/notes/model-settling.md).
      - ``settle`` (settle_rise_ns, settle_fall_ns), ``buffer_interstage_slew``;
-       model_settle pending.
+       ``model`` (model_settle at tt, ss_cold and ff_hot).
    * - R6
      - AVDD ramping with EN high: the sequencer counts blind and raises READY
        long before VOUT settles.

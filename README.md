@@ -45,6 +45,7 @@ One LSB is 1.0 mV.
 | fine_core | spice/fine_core.spice, layout/fine_core.py | both interstage buffers and the fine string, drawn; see below |
 | dac_core, korladder | spice/*.spice | the levels above the leaf blocks |
 | sequencer | rtl/sequencer.sv | synchronisers, code register, wake-up counters |
+| model | model/korladder.va, korladder/model.py | Verilog-A model of the DAC and the bench that sets and judges it; see below |
 
 Each block has its benches in benches/ (named after the cell), its sizing plan
 in sizing/, and one as-built note in doc/notes/ that links its problem notes.
@@ -91,16 +92,17 @@ yield, and the model's spectra, in runs/model.txt.
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit 14cb17a, that
-is one `signoff run` of signoff/korladder.toml and of signoff/fine_core.toml
-(an earlier run of commit 49b3228 gave the same figures).
+Every figure below is from one `signoff run` of signoff/korladder.toml and of
+signoff/fine_core.toml on commit e3d6232; the rows other than the model's
+are the same as in the clean-clone run of commit 14cb17a.
 fine_core is simulated from its extracted layout wherever a bench
-instantiates it (linearity, settle, top, powerdown, and the core_settle row);
-the other blocks are schematics with the kit's junction areas and estimated
-wire loads, and the stability and startup benches use buffer_interstage from
-its schematic. Linearity rows are the worst of 20 fixed-seed mismatch samples
-at each corner. Only the model row is open, so the korladder run ends SIGNOFF
-OPEN and the fine_core run SIGNOFF PASS.
+instantiates it (linearity, settle, top, powerdown, model, and the
+core_settle row); the other blocks are schematics with the kit's junction
+areas and estimated wire loads, and the stability and startup benches use
+buffer_interstage from its schematic. Linearity rows are the worst of 20
+fixed-seed mismatch samples at each corner. Both runs end SIGNOFF PASS. The
+datasheet's electrical table (doc/datasheet.md) holds the same figures with
+their margins.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -119,7 +121,8 @@ OPEN and the fine_core run SIGNOFF PASS.
 | Code error, whole circuit (LSB) | 1.0 | 0.043 | 0.032 | 0.24 | met |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
 | Sequencer flow: routing violations, setup and hold slack (ns) | 0, > 0, > 0 | 0, 9.50, 0.098 | | | met |
-| Model against transistors, settling (%) | 15 | | | | pending, no model yet |
+| Model against transistors, settling, worse edge (%) | 15 | 2.97 | 0.81 | 3.53 | met |
+| SFDR, 10 kHz at 1 MS/s, model (dB), stretch | 60 | 79.1 | 79.9 | 78.9 | met |
 
 The flow figures are the worse of its slow and fast corners with a 5 % derate.
 The 20 Ohm reference sources cost about 2.6 mV at each end, a gain error that
@@ -197,6 +200,8 @@ Two commands do all the set-up on a fresh machine of this project's kind:
     make sim     # the whole circuit with its sequencer at typical
     make test    # pytest, the kit-rule script, then signoff run on each configuration in signoff/
 
+The datasheet is [doc/datasheet.md](doc/datasheet.md).
+
 `make test` is what `.ci/run` calls. Longer runs stay outside CI and record
 their output in runs/:
 
@@ -206,6 +211,9 @@ their output in runs/:
 | `make crossings` | each block's shortest bench, stability and linearity at ten crossings | runs/crossings.txt |
 | `make avdd_ramp` | the whole circuit on a 100 us AVDD ramp with EN high and the references up first | runs/avdd_ramp.txt |
 | `make picture` | the layout picture in doc/ | doc/fine_core.png |
+| `make curves` | linearity at ff_hot with 20 samples, settle at three corners, top at tt; the datasheet's curves | runs/curves.txt, doc/*.png |
+| `make model_records` | the model's block runs at tt with 30 mismatch samples, 1000 model draws, spectra | runs/model.txt, runs/model_draws.csv, doc/model_*.png |
+| `make model_fault` | the model bench at tt on a copy of the tree with the coarse-string fault | runs/model_fault.txt |
 
 The project needs `signoff`, the sign-off command of this machine, besides
 ngspice, Verilator, KLayout, Magic, Netgen and the IHP SG13G2 kit under

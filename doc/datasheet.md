@@ -120,15 +120,38 @@ The source column says what was simulated:
 | routed netlist | flow | the sequencer after the stock OpenROAD flow, timed at its slow and fast corners with a 5 % derate |
 
 <!-- electrical table: written by tools/datasheet.py -->
-Not written yet. The table is written from one `signoff run` of each
-configuration by tools/datasheet.py.
+| Row | Limit | tt | ss_cold | ff_hot | Margin | Source | Run |
+|---|---|---|---|---|---|---|---|
+| DNL (LSB) | ≤ 0.5 | 0.02918 | 0.02891 | 0.03536 | 0.4646 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
+| End-point INL (LSB) | ≤ 1.5 | 0.5494 | 0.5506 | 0.6106 | 0.8894 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
+| Smallest step between adjacent codes (LSB) | ≥ 0 | 0.9708 | 0.9711 | 0.9646 | 0.9646 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
+| Full-scale settling to 0.5 LSB, whole circuit, worse edge (ns) | ≤ 1000 | 437 | 621 | 431 | 379 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
+| Wake-up, EN to VOUT within 1 LSB with READY high (us) | ≤ 3 | 2.55 | 2.65 | 2.499 | 0.3505 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
+| READY after VOUT within 0.5 LSB (ns) | ≥ 0 | 556.6 | 329.9 | 700.7 | 329.9 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
+| Phase margin, even interstage buffer (deg) | ≥ 55 | 91.85 | 95.12 | 84.93 | 29.93 | schematic | signoff run signoff/korladder.toml, commit e3d6232 |
+| Phase margin, odd interstage buffer (deg) | ≥ 55 | 91.87 | 95.13 | 84.94 | 29.94 | schematic | signoff run signoff/korladder.toml, commit e3d6232 |
+| Phase margin, output buffer (deg) | ≥ 55 | 77.53 | 79.73 | 73.57 | 18.57 | schematic | signoff run signoff/korladder.toml, commit e3d6232 |
+| Bias start-up to 2 % of final current (ns) | ≤ 500 | 376.7 | 391 | 367.4 | 109 | schematic | signoff run signoff/korladder.toml, commit e3d6232 |
+| Power-down current from AVDD (nA) | ≤ 200 | - | - | 152.5 | 47.5 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
+| VOUT when powered down (mV) | ≤ 1 | 0.000376 | 0.00001003 | 0.003637 | 0.9964 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
+| Active current from AVDD, 1 MS/s updates (uA) | ≤ 600 | 545.2 | - | - | 54.83 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
+| Code error at the end of each update, typical (LSB) | ≤ 1 | 0.04339 | - | - | 0.9566 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
+| Code error at the end of each update (LSB) | ≤ 1 | 0.04339 | 0.03207 | 0.2361 | 0.7639 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
+| Model against transistors, full-scale settling (%) | ≤ 15 | 2.97 | 0.8052 | 3.534 | 11.47 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit e3d6232 |
+| SFDR, 10 kHz tone at 1 MS/s, model (dB), stretch | ≥ 60 | 79.13 | 79.87 | 78.87 | 18.87 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit e3d6232 |
+| Sequencer testbench failures | ≤ 0 | 0 | - | - | 0 | RTL | signoff run signoff/korladder.toml, commit e3d6232 |
+| Sequencer outputs unknown after reset | ≤ 0 | 0 | - | - | 0 | RTL | signoff run signoff/korladder.toml, commit e3d6232 |
+| Sequencer routing violations | ≤ 0 | 0 | - | - | 0 | routed netlist | signoff run signoff/korladder.toml, commit e3d6232 |
+| Sequencer setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 9.499 | - | - | 9.499 | routed netlist | signoff run signoff/korladder.toml, commit e3d6232 |
+| Sequencer hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.0976 | - | - | 0.0976 | routed netlist | signoff run signoff/korladder.toml, commit e3d6232 |
+| Full-scale settling to 0.5 LSB, fine core alone, worse edge (ns) | ≤ 1000 | 397 | 580 | 400 | 420 | extracted | signoff run signoff/fine_core.toml, commit e3d6232 |
 <!-- end of electrical table -->
 
 ## Curves
 
 The curves are made by `make curves`, which records its runs in
-runs/curves.txt, except the two model curves, which come from the model's
-make target and its record runs/model.txt.
+runs/curves.txt, except the two model curves, which come from
+`make model_records` and its record runs/model.txt.
 
 ![INL and DNL against code](inl_dnl.png)
 
@@ -153,16 +176,39 @@ simulation.
 
 ![Model spectrum](model_spectrum.png)
 
-The model's spectrum of a 10 kHz tone at 1 MS/s, from the model's run.
+The model's spectrum of a 10 kHz tone at 1 MS/s with its nominal parameters
+at tt, from `make model_records` (runs/model.txt).
 
 ![Model INL](model_inl.png)
 
-The distribution of the model's INL over 1000 mismatch samples, from the
-model's run.
+The distribution of the model's worst INL and DNL over 1000 mismatch samples
+at tt, from `make model_records` (runs/model.txt, runs/model_draws.csv).
 
 ![fine_core](fine_core.png)
 
 The drawn fine core, 539.9 x 261.6 um, from `make picture`.
+
+## Behavioural model
+
+model/korladder.va is a Verilog-A model of the awake DAC for system
+simulation, compiled with OpenVAF (`make model`) and loaded in ngspice with
+`pre_osdi`. Its ports are the ten code bits d0 to d9 (DVDD levels) and VOUT.
+Its parameters are the 33 coarse taps, each buffer's offset at 0.400 and
+1.424 V, and each buffer's slew rate and time constant for both edges. The
+model bench writes them for its corner into model.card in its run folder, and
+[the model note](notes/model.md) lists them at tt, ss_cold and ff_hot. The
+model has no enable and no supply, so it does not show wake-up or power-down.
+
+Against the transistors at the same corner, the model's full-scale settling
+time is within 3.0 % at tt, 0.8 % at ss_cold and 3.5 % at ff_hot on the worse
+edge (`signoff sim` of the model bench on commit da56044, fine_core
+extracted). Over 1000 mismatch draws at tt the model's worst INL has a median
+of 0.29 LSB and a largest value of 1.27 LSB, its worst DNL is at most
+0.037 LSB, and all 1000 draws meet the INL and DNL limits. The nominal model
+gives 79.1 dB SFDR and 60.5 dB SINAD at 10.01 kHz, and 80.2 dB SFDR at
+499.8 kHz. Over 20 mismatch draws the 10 kHz SFDR is at least 75.0 dB
+(`make model_records`, runs/model.txt). These spectra sample VOUT at the end
+of each update period, so they show the static transfer only.
 
 ## Behaviour
 
