@@ -40,14 +40,20 @@ rules: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole; SIGNOFF FAIL or ERROR stops here.
+# Every configuration runs whole, all at once, each into its own log; the
+# drawn core's run is short and would otherwise add its whole time to CI.
+# SIGNOFF FAIL or ERROR in any of them fails this target.
 signoff:
-	@for config in $(CONFIG_RUNS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@mkdir -p build/signoff
+	@pids=""; for config in $(CONFIG_RUNS); do \
+	  signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIG_RUNS); do \
+	  echo "== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 test: build pytest rules signoff
 
