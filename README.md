@@ -93,8 +93,9 @@ yield, and the model's spectra, in runs/model.txt.
 ## Results
 
 Every figure below is from one `signoff run` of signoff/korladder.toml and of
-signoff/fine_core.toml on commit e3d6232; the rows other than the model's
-are the same as in the clean-clone run of commit 14cb17a.
+signoff/fine_core.toml on commit e3d6232, and the clean-clone CI run of
+commit 3e5a6f4 gave the same values; the rows other than the model's are
+also those of the clean-clone run of commit 14cb17a.
 fine_core is simulated from its extracted layout wherever a bench
 instantiates it (linearity, settle, top, powerdown, model, and the
 core_settle row); the other blocks are schematics with the kit's junction
@@ -187,11 +188,16 @@ a command entry that runs the testbench and looks for its failure message.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 14cb17a with an empty HOME took 1283 s
-(21.4 minutes) of wall time on 8 cores and 121 minutes of CPU, on an otherwise
-idle machine. The korladder spec rows took 930 s of that, linearity most of
-it: one sweep with the extracted core takes about 50 to 60 s. The run of
-commit 49b3228 took 1171 s and 108 minutes of CPU.
+`.ci/run` on a clean clone of commit 3e5a6f4 with an empty HOME took 1444 s
+(24.1 minutes) of wall time on 8 cores and 126 minutes of CPU, on an
+otherwise idle machine, and ended SIGNOFF PASS for both configurations with
+the figures above (its values.csv files equal those of the run of e3d6232).
+The two configurations run at once. The korladder spec rows took 1061 s of
+that and its three faults 362 s, most of it the top bench at tt under the
+coarse-string fault. The linearity sweeps (about 40 to 80 s each with the
+extracted core) and the model bench at ss_cold (about 390 s, half of it the
+transistors' full-scale step) are the largest shares. The run of commit
+14cb17a, before the model, took 1283 s and 121 minutes of CPU.
 
 ## Use
 
