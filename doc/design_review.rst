@@ -93,8 +93,8 @@ instantiates it.
      - ``make avdd_ramp`` (reftop_early_ua, runs/avdd_ramp.txt): with AVDD
        at 0 V REFTOP delivers 4.6 mA at tt, 4.1 mA at ss_cold and 5.9 mA at
        ff_hot into the circuit, falling to 0.27 mA as AVDD passes 0.66 V
-       (tt), against 0.13 mA in operation. The pin rule stands; the
-       datasheet that states it is pending.
+       (tt), against 0.13 mA in operation. The pin rule stands and the
+       datasheet states it under its operating conditions.
    * - R9
      - The top bench woke into code 0, the shortest wake.
      - moderate
@@ -113,8 +113,10 @@ instantiates it.
      - AVDD detector inside bias_ok (see R6), above the buffers' minimum
        supply and below 3.0 V at every corner.
      - ``startup`` (bias_ok_avdd_v); ``make ramp`` (benches/ramp.sp): at tt
-       READY rose at AVDD 2.73 V, 384 ns after VOUT settled. The other
-       corners of that run are pending.
+       READY rose at AVDD 2.73 V, 384 ns after VOUT settled. On the
+       100 us ramp (``make avdd_ramp``, runs/avdd_ramp.txt) READY follows
+       VOUT at tt and ss_cold but leads it by 6050 ns at ff_hot, which
+       stays open (see C6; signoff/pending).
    * - S3
      - DVDD ramping with EN low: a stale enable latch turns the buffers on
        and lifts VOUT.

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy
 
 from korladder import model
-from korladder.linearity import endpoint, figures as linearity_figures
+from korladder.linearity import figures as linearity_figures
 
 DISTRIBUTION_SEED = 1024  # model samples drawn for the record
 INL_LIMIT = 1.5
@@ -74,8 +74,7 @@ def draw(nominal, sigma, rng):
 
 
 def linearity(params, run):
-    volts = model.dc_transfer(params, run)
-    return linearity_figures(volts), endpoint(volts)
+    return linearity_figures(model.dc_transfer(params, run))
 
 
 def main(argv=None):
@@ -102,7 +101,7 @@ def main(argv=None):
 
     try:
         # NOMINAL MODEL AND ITS SPECTRA
-        static, _ = linearity(nominal, args.work)
+        static = linearity(nominal, args.work)
         print(f"nominal inl_lsb = {static['inl_max_lsb']:.4g}, dnl_lsb = {static['dnl_max_lsb']:.4g}")
         for label, cycles in (("10k", model.TONE_CYCLES), ("500k", 2047)):
             tone, power = model.model_tone(nominal, args.work, cycles=cycles, name=f"tone_{label}")
@@ -115,7 +114,7 @@ def main(argv=None):
         rows, sfdr = [], []
         for index in range(args.draws):
             params = draw(nominal, sigma, rng)
-            static, _ = linearity(params, args.work)
+            static = linearity(params, args.work)
             rows.append((index, static["inl_max_lsb"], static["dnl_max_lsb"]))
             if index < args.tone_draws:
                 tone, _ = model.model_tone(params, args.work, name="tone_draw")

@@ -19,6 +19,7 @@ import numpy
 
 from korladder.linearity import SweepError, figures as linearity_figures, read_sweep
 from korladder.settling import WaveformError, read_waveform, step_figures
+from korladder.wrdata import print_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -204,26 +205,31 @@ def model_card(params, name="korladder_model"):
 
 # MODEL RUNS
 
-def dc_transfer(params, run, name="model_transfer"):
-    """The model's output at every code, from a DC sweep."""
+def dvdd():
+    return float(os.environ.get("SIGNOFF_DVDD", 1.2))
+
+
+def run_model(params, run, deck, name, substitutions=None):
+    """Runs one of the model's decks with params as its model card; returns the run folder.
+
+    The model's decks need no kit, only DVDD, which comes from the corner.
+    """
     run = Path(run).resolve()
     (run / "model.card").write_text(model_card(params))
-    run_deck(compose(BENCHES / "model_transfer.sp", run, includes=[header_params(run)]), run, name)
+    (run / "model_params.sp").write_text(f".param dvdd={dvdd()}\n")
+    text = compose(BENCHES / deck, run, includes=[run / "model_params.sp"], substitutions=substitutions)
+    run_deck(text, run, name)
+    return run
+
+
+def dc_transfer(params, run, name="model_transfer"):
+    """The model's output at every code, from a DC sweep."""
+    run = run_model(params, run, "model_transfer.sp", name)
     return read_sweep(run / "model_transfer.dat")
 
 
-def header_params(run, dvdd=1.2):
-    """A parameter file for the model's decks, which need no kit."""
-    path = Path(run) / "model_params.sp"
-    dvdd = float(os.environ.get("SIGNOFF_DVDD", dvdd))
-    path.write_text(f".param dvdd={dvdd}\n")
-    return path
-
-
 def model_step(params, run):
-    run = Path(run).resolve()
-    (run / "model.card").write_text(model_card(params))
-    run_deck(compose(BENCHES / "model_step.sp", run, includes=[header_params(run)]), run, "model_step")
+    run = run_model(params, run, "model_step.sp", "model_step")
     times, volts = read_waveform(run / "model_step.dat")
     return step_figures(times, volts, RISE, FALL, BAND)
 
@@ -264,11 +270,8 @@ def spectrum_figures(volts, cycles):
 def model_tone(params, run, samples=TONE_SAMPLES, cycles=TONE_CYCLES, name="model_tone"):
     """Output at the end of every update period for a sine code, and its spectrum."""
     run = Path(run).resolve()
-    dvdd = float(os.environ.get("SIGNOFF_DVDD", 1.2))
-    (run / "model.card").write_text(model_card(params))
-    (run / "tone_code.sp").write_text(bit_sources(tone_codes(samples, cycles), dvdd))
-    text = compose(BENCHES / "model_tone.sp", run, substitutions={"$STOP": f"{samples}u"})
-    run_deck(text.replace("model_tone.dat", f"{name}.dat"), run, name)
+    (run / "tone_code.sp").write_text(bit_sources(tone_codes(samples, cycles), dvdd()))
+    run_model(params, run, "model_tone.sp", name, {"$STOP": f"{samples}u", "model_tone.dat": f"{name}.dat"})
     times, volts = read_waveform(run / f"{name}.dat")
     ends = [v for t, v in zip(times, volts) if t > 0.5e-6][:samples]
     if len(ends) != samples:
@@ -319,11 +322,6 @@ def summary(params):
         result[f"{prefix}_tau_rise_ns"] = params[f"{prefix}_tau_rise"] * 1e9
         result[f"{prefix}_tau_fall_ns"] = params[f"{prefix}_tau_fall"] * 1e9
     return result
-
-
-def print_figures(values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
 
 
 def main(argv=None):

@@ -84,9 +84,9 @@ def post_options(bench):
     return {word[2:]: value for word, value in zip(words, words[1:]) if word.startswith("--")}
 
 
-def limit(row):
+def limit(row, bound="max"):
     limits = tomllib.loads(LIMITS.read_text())
-    return next(spec for spec in limits["spec"] if spec["name"] == row)["max"]
+    return next(spec for spec in limits["spec"] if spec["name"] == row)[bound]
 
 
 def inl_dnl(runs, out):
@@ -426,8 +426,8 @@ def model_spectrum(records, out):
     figure, axes = plt.subplots(figsize=(WIDTH, 3.8))
     axes.plot(frequency[1:], level[1:], color="tab:blue", linewidth=0.6)
     axes.axhline(spur, color="tab:red", linewidth=0.8, linestyle="--", label=f"largest spur, SFDR {-spur:.1f} dB")
-    axes.axhline(-limit_min("sfdr"), color="0.3", linewidth=0.8, linestyle=":",
-                 label=f"stretch row {limit_min('sfdr'):g} dB")
+    axes.axhline(-limit("sfdr", "min"), color="0.3", linewidth=0.8, linestyle=":",
+                 label=f"stretch row {limit('sfdr', 'min'):g} dB")
     axes.set_xlim(0, 500)
     axes.set_ylim(-140, 5)
     axes.set_xlabel("Frequency (kHz)")
@@ -463,11 +463,6 @@ def model_inl(out):
     caption(figure, "runs/model.txt and runs/model_draws.csv, unit and offset sigmas from 30 mismatch block "
                     "runs at tt, 1000 model draws", target="make model_records")
     save(figure, out / "model_inl.png")
-
-
-def limit_min(row):
-    limits = tomllib.loads(LIMITS.read_text())
-    return next(spec for spec in limits["spec"] if spec["name"] == row)["min"]
 
 
 def main(argv=None):
