@@ -67,12 +67,13 @@ clean:
 # BLOCKS
 # Each block's sizing plan and its benches at the locked corners; the runs
 # are recorded in runs/BLOCK.txt. These run outside CI.
-BLOCKS := buffer_interstage buffer_output bias level_shifter dvdd_monitor sequencer_smoke
+BLOCKS := buffer_interstage buffer_output bias level_shifter dvdd_monitor deglitch sequencer_smoke
 buffer_interstage_BENCHES := buffer_interstage_op,buffer_interstage_dc,buffer_interstage_ac,buffer_interstage_slew,buffer_interstage_pd
 buffer_output_BENCHES := buffer_output_dc,buffer_output_ac,buffer_output_slew,buffer_output_pd
 bias_BENCHES := bias_detector,bias_startup
 level_shifter_BENCHES := level_shifter_switch,level_shifter_clear
 dvdd_monitor_BENCHES := dvdd_monitor_trip,dvdd_monitor_supply
+deglitch_BENCHES := deglitch_hold
 sequencer_smoke_BENCHES := sequencer_smoke
 CORNERS := tt,ss_cold,ff_hot
 RECORD := $(PYTHON) tools/record_runs.py

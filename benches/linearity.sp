@@ -65,7 +65,7 @@ Ren en_source en 100
 Renb enb_source enb 100
 
 * DAC
-Xcore c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b en enb en enb bias_ok reftop refbot vout avdd dvdd 0 dac_core
+Xcore c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b en enb en enb en enb bias_ok reftop refbot vout avdd dvdd 0 dac_core
 Cload vout 0 2p
 Cbias_ok bias_ok 0 5f
 

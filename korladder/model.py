@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy
 
 from korladder.linearity import SweepError, figures as linearity_figures, read_sweep
-from korladder.settling import WaveformError, read_waveform, step_figures
+from korladder.settling import FALL, RISE, WaveformError, read_waveform, step_figures
 from korladder.wrdata import print_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,8 +28,6 @@ OSDI = ROOT / "build" / "model" / "korladder.osdi"
 LEVEL_LOW = 0.400
 LEVEL_HIGH = 1.424
 BAND = 0.5e-3
-RISE = (4e-6, 7e-6)
-FALL = (7e-6, 10e-6)
 LARGE_RISE = 1e-6
 LARGE_FALL = 2.5e-6
 SMALL_RISE = 5e-6

@@ -13,6 +13,12 @@ from pathlib import Path
 from korladder.wrdata import bench_file, print_figures, read_pairs
 
 
+# The settle bench's steps, each from the edge that samples its code to the
+# next such edge.
+RISE = (3.95e-6, 6.95e-6)
+FALL = (6.95e-6, 10e-6)
+
+
 class WaveformError(ValueError):
     """The waveform file is missing, short, garbled or does not cover a step."""
 
@@ -65,8 +71,8 @@ def step_figures(times, volts, rise, fall, band):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?", help="wrdata file; default $SIGNOFF_DIR/settle.dat")
-    parser.add_argument("--rise", nargs=2, type=float, default=(4e-6, 7e-6), metavar=("START", "END"))
-    parser.add_argument("--fall", nargs=2, type=float, default=(7e-6, 10e-6), metavar=("START", "END"))
+    parser.add_argument("--rise", nargs=2, type=float, default=RISE, metavar=("START", "END"))
+    parser.add_argument("--fall", nargs=2, type=float, default=FALL, metavar=("START", "END"))
     parser.add_argument("--band", type=float, default=0.5e-3, help="volts, 0.5 LSB")
     args = parser.parse_args(argv)
     path = bench_file(args.waveform, "settle.dat")

@@ -14,9 +14,8 @@ see the code move while the register holds, between buf_en and READY.
 import argparse
 import math
 import sys
-from pathlib import Path
 
-from korladder.wrdata import bench_file, print_figures
+from korladder.wrdata import bench_file, print_figures, read_columns
 
 BITS = 10
 NAMES = ["vout", "ready", "en", "buf_en", "code"] + [f"q{k}" for k in range(BITS)]
@@ -28,43 +27,7 @@ class WaveformError(ValueError):
 
 def read(path):
     """Columns by name from a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no waveform file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise WaveformError(f"{path}: too few lines")
-    header = [_name(x) for x in lines[0].split()]
-    missing = [n for n in NAMES if n not in header]
-    if missing:
-        raise WaveformError(f"{path}: no column for {', '.join(missing)}")
-    columns = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise WaveformError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
-        try:
-            values = [float(x) for x in fields]
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a number in {line!r}") from None
-        if not all(math.isfinite(x) for x in values):
-            raise WaveformError(f"{path}:{number}: not a finite number in {line!r}")
-        for name, value in zip(header, values):
-            columns[name].append(value)
-    time = columns[header[0]]
-    if any(b < a for a, b in zip(time, time[1:])):
-        raise WaveformError(f"{path}: time runs backwards")
-    columns["time"] = time
-    return columns
-
-
-def _name(field):
-    """v(vout) or v(xdac.q0_pin) to vout or q0."""
-    name = field.lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    name = name.split(".")[-1]
-    return name[:-4] if name.endswith("_pin") else name
+    return read_columns(path, NAMES, WaveformError)
 
 
 def value_at(time, values, t):

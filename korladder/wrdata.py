@@ -1,4 +1,4 @@
-"""Reading ngspice's wrdata files of one swept vector."""
+"""Reading ngspice's wrdata files."""
 
 import math
 import os
@@ -25,6 +25,50 @@ def read_pairs(path, error, what):
             raise error(f"{path}:{number}: not a finite number in {line!r}")
         rows.append((number, x, y))
     return rows
+
+
+def read_columns(path, names, error):
+    """Columns by name from a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Every name in names must have a column; the scale is also given as "time".
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no waveform file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise error(f"{path}: too few lines")
+    header = [vector_name(x) for x in lines[0].split()]
+    missing = [n for n in names if n not in header]
+    if missing:
+        raise error(f"{path}: no column for {', '.join(missing)}")
+    columns = {name: [] for name in header}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise error(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+        try:
+            values = [float(x) for x in fields]
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in {line!r}") from None
+        if not all(math.isfinite(x) for x in values):
+            raise error(f"{path}:{number}: not a finite number in {line!r}")
+        for name, value in zip(header, values):
+            columns[name].append(value)
+    time = columns[header[0]]
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise error(f"{path}: time runs backwards")
+    columns["time"] = time
+    return columns
+
+
+def vector_name(field):
+    """v(vout) or v(xdac.q0_pin) to vout or q0."""
+    name = field.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    name = name.split(".")[-1]
+    return name[:-4] if name.endswith("_pin") else name
 
 
 def bench_file(path, name):

@@ -2,7 +2,8 @@
 
 module sequencer #(
     parameter int BUFFER_CYCLES = 8,
-    parameter int READY_CYCLES  = 36
+    parameter int READY_CYCLES  = 36,
+    parameter int HOLD_CYCLES   = 4
 ) (
     input  logic       clk,
     input  logic       en,
@@ -12,7 +13,8 @@ module sequencer #(
     output logic [9:0] code_q,
     output logic       bias_en,
     output logic       buf_en,
-    output logic       ready
+    output logic       ready,
+    output logic       track
 );
 
   localparam int CountWidth = $clog2(READY_CYCLES + 1);
@@ -32,6 +34,8 @@ module sequencer #(
   state_t                state;
   logic [CountWidth-1:0] count;
   logic                  code_hold;
+  logic                  switch_open;
+  logic                  load_code;
 
   // RESET SYNCHRONISER
   // Doubles as the EN synchroniser. Its output clears every other register, so
@@ -60,15 +64,17 @@ module sequencer #(
   // READY_CYCLES periods after buf_en.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      state  <= WAIT_BIAS;
-      count  <= '0;
-      buf_en <= 1'b0;
-      ready  <= 1'b0;
+      state       <= WAIT_BIAS;
+      count       <= '0;
+      buf_en      <= 1'b0;
+      ready       <= 1'b0;
+      switch_open <= 1'b0;
     end else if (!bias_ok_sync) begin
-      state  <= WAIT_BIAS;
-      count  <= '0;
-      buf_en <= 1'b0;
-      ready  <= 1'b0;
+      state       <= WAIT_BIAS;
+      count       <= '0;
+      buf_en      <= 1'b0;
+      ready       <= 1'b0;
+      switch_open <= 1'b0;
     end else begin
       case (state)
         WAIT_BIAS: begin
@@ -96,19 +102,38 @@ module sequencer #(
           end
         end
 
-        RUNNING: ;
+        // A new code opens the output switch on this edge, the register
+        // loads it on the next, and the switch closes HOLD_CYCLES edges
+        // after that, once the kicks of the trees have died.
+        RUNNING: begin
+          if (!switch_open) begin
+            if (code != code_q) switch_open <= 1'b1;
+          end else if (count == CountWidth'(HOLD_CYCLES)) begin
+            switch_open <= 1'b0;
+            count       <= '0;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
       endcase
     end
   end
 
   // CODE REGISTER
   // The code holds from buf_en rising until ready has risen, so ready always
-  // vouches for the code the buffers were settling to.
+  // vouches for the code the buffers were settling to. Once ready is high the
+  // register loads only on the first edge after the switch has opened, never
+  // on the edge that opens it.
   assign code_hold = buf_en & ~ready;
+  assign load_code = ready ? (switch_open && count == '0) : !code_hold;
 
   always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n)        code_q <= '0;
-    else if (!code_hold) code_q <= code;
+    if (!reset_n)       code_q <= '0;
+    else if (load_code) code_q <= code;
   end
+
+  // OUTPUT SWITCH
+  // track is high (switch closed) through reset, wake-up and power-down.
+  assign track = ~switch_open;
 
 endmodule

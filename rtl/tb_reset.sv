@@ -13,18 +13,19 @@ module tb_reset;
   logic        bias_en;
   logic        buf_en;
   logic        ready;
-  logic [12:0] outputs;
+  logic        track;
+  logic [13:0] outputs;
   logic        watching = 1'b0;
   int          unknown = 0;
 
   sequencer dut (.*);
 
-  assign outputs = {code_q, bias_en, buf_en, ready};
+  assign outputs = {code_q, bias_en, buf_en, ready, track};
 
   always #25 clk = ~clk;
 
   task automatic check(input string when);
-    for (int i = 0; i < 13; i++) begin
+    for (int i = 0; i < $bits(outputs); i++) begin
       if ($isunknown(outputs[i])) begin
         unknown++;
         $display("unknown output bit %0d %s at %0t", i, when, $time);

@@ -9,7 +9,8 @@ module tb_sequencer;
   localparam time EnableBudget = 150;
   localparam int BufferCycles = 8;
   localparam int ReadyCycles = 36;
-  localparam time Timeout = 20000;
+  localparam int HoldCycles = 4;
+  localparam time Timeout = 40000;
 
   logic       clk;
   logic       en;
@@ -20,8 +21,10 @@ module tb_sequencer;
   logic       bias_en;
   logic       buf_en;
   logic       ready;
+  logic       track;
 
   int  failures;
+  int  holds;
   time bias_en_rise;
   time buf_en_rise;
   time ready_rise;
@@ -37,7 +40,8 @@ module tb_sequencer;
       .code_q (code_q),
       .bias_en(bias_en),
       .buf_en (buf_en),
-      .ready  (ready)
+      .ready  (ready),
+      .track  (track)
   );
 
   initial begin
@@ -82,8 +86,56 @@ module tb_sequencer;
   endtask
 
   task automatic check_cleared(input string what);
-    check(!bias_en && !buf_en && !ready && code_q == 10'd0, what);
+    check(!bias_en && !buf_en && !ready && track && code_q == 10'd0, what);
   endtask
+
+  // OUTPUT SWITCH MONITOR
+  // Read 1 ns after every edge. The switch opens on the edge that sees a new
+  // code, the register loads on the next edge and on no other, and the switch
+  // closes HoldCycles edges after the load. Outside READY it stays closed.
+  int         edges_open;
+  logic [9:0] code_before;
+  logic [9:0] code_sampled;
+  logic       track_before;
+  logic       ready_before;
+
+  initial begin
+    edges_open = -1;
+    forever begin
+      @(posedge clk);
+      code_before  = code_q;
+      code_sampled = code;
+      track_before = track;
+      ready_before = ready;
+      #1;
+      if (!ready) begin
+        check(track, "switch open without ready");
+        edges_open = -1;
+      end else if (track_before && !track) begin
+        check(ready_before, "switch opened on the edge ready rose");
+        check(code_sampled != code_before, "switch opened with no new code");
+        check(code_q == code_before, "register loaded on the edge the switch opened");
+        edges_open = 0;
+      end else if (!track_before) begin
+        edges_open++;
+        if (edges_open == 1) begin
+          check(code_q == code_sampled, "register did not load one edge after the switch opened");
+          holds++;
+        end else begin
+          check(code_q == code_before, "register moved after its load with the switch open");
+        end
+        if (track) begin
+          check(edges_open == HoldCycles + 1, $sformatf("switch closed %0d edges after it opened, expected %0d",
+                                                        edges_open, HoldCycles + 1));
+          edges_open = -1;
+        end else begin
+          check(edges_open <= HoldCycles, "switch still open after the hold");
+        end
+      end else if (ready_before) begin
+        check(code_q == code_before, "register moved with the switch closed and ready high");
+      end
+    end
+  end
 
   // CODE HOLD WINDOW
   // From the buf_en edge up to and including the ready edge, code_q must keep
@@ -157,15 +209,25 @@ module tb_sequencer;
     check_time(buf_en_rise, expected_buf_en, "buf_en after bias_ok");
     check_time(ready_rise, expected_ready, "ready after buf_en");
 
-    // SAMPLING AFTER READY
+    // CODE CHANGES AFTER READY
+    // The switch opens on the first edge after the change, code_q follows one
+    // edge later, and the switch closes HoldCycles edges after that.
     code = 10'd341;
     @(posedge clk);
     #1;
-    check(code_q == 10'd341, "code_q does not follow code once ready is high");
-    #9 code = 10'd682;
+    check(!track && code_q != 10'd341, "switch not open, or code_q loaded, on the first edge");
     @(posedge clk);
     #1;
-    check(code_q == 10'd682, "code_q does not follow code once ready is high");
+    check(!track && code_q == 10'd341, "code_q not loaded on the second edge");
+    repeat (HoldCycles) @(posedge clk);
+    #1;
+    check(track && code_q == 10'd341, "switch not closed after the hold");
+    #9 code = 10'd682;
+    walk_code(16);
+    repeat (2 * HoldCycles) @(posedge clk);
+    #10;
+    check(track, "switch open with a steady code");
+    check(holds >= 8, $sformatf("only %0d holds seen after ready", holds));
 
     // BIAS_OK FALLING
     #9;
@@ -192,7 +254,12 @@ module tb_sequencer;
     check_time(buf_en_rise, expected_buf_en, "buf_en after bias_ok returned");
     check_time(ready_rise, expected_ready, "ready after bias_ok returned");
 
-    // EN LOW CLEARS AT ONCE
+    // EN LOW DURING A HOLD
+    repeat (2) @(posedge clk);
+    #10 code = ~code;
+    repeat (2) @(posedge clk);
+    #10;
+    check(!track, "switch not open for the code change");
     en = 1'b0;
     #1;
     check_cleared("outputs not cleared at once by en low");
@@ -225,8 +292,16 @@ module tb_sequencer;
     #1;
     check(bias_en && !buf_en && !ready, "wrong state early in the second count");
 
-    // DVDD_OK LOW CLEARS AT ONCE
-    #9 dvdd_ok = 1'b0;
+    // DVDD_OK LOW DURING A HOLD
+    // A third wake with bias_ok already high, then a code change and DVDD loss
+    // while the switch is open.
+    wait (ready);
+    repeat (2) @(posedge clk);
+    #10 code = ~code;
+    repeat (2) @(posedge clk);
+    #10;
+    check(!track, "switch not open for the code change");
+    dvdd_ok = 1'b0;
     #1;
     check_cleared("outputs not cleared at once by dvdd_ok low");
 

@@ -1,5 +1,5 @@
 * korladder signal path: strings, trees, buffers and bias, with AVDD-level controls
-.subckt dac_core c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b bias_on bias_onb buf_on buf_onb bias_ok reftop refbot vout avdd dvdd vss
+.subckt dac_core c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b bias_on bias_onb buf_on buf_onb track trackb bias_ok reftop refbot vout avdd dvdd vss
 
 * BIAS
 Xbias bias_on bias_onb ib_even ib_odd ib_out bias_ok dvdd avdd vss bias
@@ -14,6 +14,9 @@ Xcore ineven inodd n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17
 Xfine n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b c0 c0b fine_out avdd vss tree_fine
 
 * OUTPUT BUFFER
+* track and trackb are for the deglitch hold (spice/deglitch.spice), which is
+* not placed yet: with it, pd_output at ff_hot read 1.18 mV and the 0 to 1023
+* glitch at ff_hot 50.5 LSB (doc/notes/deglitch-charge.md).
 Xout fine_out vout vout ib_out buf_on buf_onb avdd vss buffer_output
 
 * WIRE LOAD ESTIMATES
@@ -50,6 +53,8 @@ XWbias_on bias_on vss cparasitic c=40f
 XWbias_onb bias_onb vss cparasitic c=40f
 XWbuf_on buf_on vss cparasitic c=80f
 XWbuf_onb buf_onb vss cparasitic c=80f
+XWtrack track vss cparasitic c=20f
+XWtrackb trackb vss cparasitic c=20f
 XWbias_ok bias_ok vss cparasitic c=30f
 
 * COARSE TAPS

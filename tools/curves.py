@@ -33,7 +33,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red"}
 NETLISTS = "fine_core extracted, other blocks schematics"
 CAPTION_SPACE = 0.05
-SETTLE_STEPS = {"rise": (4e-6, 7e-6), "fall": (7e-6, 10e-6)}
+SETTLE_STEPS = {"rise": settling.RISE, "fall": settling.FALL}
 SETTLE_BAND = 0.5e-3
 SYNCHRONISER_STAGES = 2
 
