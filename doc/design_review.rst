@@ -258,4 +258,14 @@ instantiates it.
        point comes from ngspice's transient fallback; its supplies start at
        0 V and ramp, and its currents are averaged after 5 us.
      - .ci/run prints its wall and CPU time.
-
+   * - D1
+     - Code 511 to 512 and back at tt, whole circuit: VOUT dips 48 LSB and
+       overshoots 17 LSB (2.3 nV*s); the shifters' true and complement edges
+       are 2.1 ns apart.
+     - serious
+     - Open. The sequencer drives a track strobe and loads the code one edge
+       after the switch opens; the hold cell (spice/deglitch.spice) is built
+       but not placed, since placed it missed pd_output (1.18 mV) and the
+       glitch rows at ff_hot (50.5 LSB). Matched shifter edges not built.
+     - ``glitch`` (own rows glitch_peak and glitch_area, pending);
+       ``deglitch_hold``; the sequencer testbench's switch monitor.

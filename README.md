@@ -135,6 +135,26 @@ finger, where the schematic has 8, and the kit draws its dL mismatch once for
 each device, so the drawn pair's simulated offset is smaller. The threshold
 term, which scales with area, is the same in both.
 
+### Code changes
+
+Once READY is high, the sequencer opens an output switch (track low) on the
+edge that samples a new code, loads the code register one edge later, and
+closes the switch four edges after that. spice/deglitch.spice holds the
+switch, its dummies and a 2 pF hold capacitor ([the deglitch note](doc/notes/deglitch.md)).
+It is driven through a thirteenth level shifter but is not placed in dac_core
+yet, so the output buffer still reads the fine tree directly. The settle
+bench times each step from its sampling edge, one period before the register
+moves.
+
+The glitch bench (benches/glitch.sp, `python3 -m korladder.glitch`) steps the
+whole circuit 511 to 512 and back, 31 to 32 and back, and 0 to 1023 and back,
+and prints the peak and area of the output outside the interval between the
+old and new levels, worst over the steps. Its two rows (peak at most 4 LSB,
+area at most 0.3 nV*s) are the project's own and stand in signoff/pending
+with their figures. With the hold placed (`signoff sim` at each corner during
+design) they read 0.20, 0.12 and 50.5 LSB and 0.044, 0.029 and 1.48 nV*s at
+tt, ss_cold and ff_hot. Without it the review measured about 48 LSB at tt.
+
 ### Crossings
 
 `make crossings` runs each block's shortest bench, the stability bench and
