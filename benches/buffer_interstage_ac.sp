@@ -5,7 +5,9 @@ VDD avdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0
 VDVDD dvdd 0 {dvdd}
-Xbias en enb ibias ib_odd ib_out bias_ok dvdd avdd 0 bias
+Vreftop reftop_source 0 1.424
+Rreftop reftop_source reftop 20
+Xbias en enb reftop ibias ib_odd ib_out bias_ok dvdd avdd 0 bias
 
 * IDEAL SOURCE
 VIN1 inp1 0 0.912
@@ -18,7 +20,7 @@ VINJ1 inj1 0 dc 0 ac 1
 
 * 3.2 KOHM SOURCE
 * Coarse string Thevenin at ss_cold plus the tree, built from the kit's rppd.
-Xbias2 en enb ibias2 ib_odd2 ib_out2 bias_ok2 dvdd avdd 0 bias
+Xbias2 en enb reftop ibias2 ib_odd2 ib_out2 bias_ok2 dvdd avdd 0 bias
 VIN2 src2 0 0.912
 XRS src2 inp2 0 rppd w=2u l=23.6u
 XDUT2 inp2 inn2 out2 ibias2 en enb avdd 0 buffer_interstage

@@ -4,9 +4,11 @@ interstage buffer offset and open-loop gain, biased from the bias block
 * SUPPLY AND BIAS
 VDD avdd 0 {vdd}
 VDVDD dvdd 0 {dvdd}
+Vreftop reftop_source 0 1.424
+Rreftop reftop_source reftop 20
 VEN en 0 {vdd}
 VENB enb 0 0
-Xbias en enb ibias ib_spare ib_out bias_ok dvdd avdd 0 bias
+Xbias en enb reftop ibias ib_spare ib_out bias_ok dvdd avdd 0 bias
 XLspare ib_spare ib_spare avdd avdd sg13_hv_pmos w=28u l=4u ng=2
 XLout ib_out ib_out avdd avdd sg13_hv_pmos w=28u l=4u ng=2
 

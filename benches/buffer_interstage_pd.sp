@@ -5,7 +5,9 @@ VDD avdd 0 {vdd}
 VEN en 0 0
 VENB enb 0 {vdd}
 VDVDD dvdd 0 {dvdd}
-Xbias en enb ibias ib_odd ib_out bias_ok dvdd avdd 0 bias
+Vreftop reftop_source 0 1.424
+Rreftop reftop_source reftop 20
+Xbias en enb reftop ibias ib_odd ib_out bias_ok dvdd avdd 0 bias
 VIN inp 0 1.424
 XDUT inp out out ibias en enb avdd 0 buffer_interstage
 RL out ret 32k

@@ -5,7 +5,9 @@ VDD avdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0
 VDVDD dvdd 0 {dvdd}
-Xbias en enb ibias ib_odd ib_out bias_ok dvdd avdd 0 bias
+Vreftop reftop_source 0 1.424
+Rreftop reftop_source reftop 20
+Xbias en enb reftop ibias ib_odd ib_out bias_ok dvdd avdd 0 bias
 
 * SOURCE AND LOAD
 * The step comes through 3.2 kOhm of rppd, and the fine string returns to a source

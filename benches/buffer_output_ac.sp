@@ -5,7 +5,9 @@ VDD avdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0
 VDVDD dvdd 0 {dvdd}
-Xbias en enb ib_even ib_odd ibias bias_ok dvdd avdd 0 bias
+Vreftop reftop_source 0 1.424
+Rreftop reftop_source reftop 20
+Xbias en enb reftop ib_even ib_odd ibias bias_ok dvdd avdd 0 bias
 
 * SOURCE AND LOAD
 * The fine tree's series switches are modelled as 4 kOhm of rppd with 1 pF on

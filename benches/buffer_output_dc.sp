@@ -5,7 +5,9 @@ VDD avdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0
 VDVDD dvdd 0 {dvdd}
-Xbias en enb ib_even ib_odd ibias bias_ok dvdd avdd 0 bias
+Vreftop reftop_source 0 1.424
+Rreftop reftop_source reftop 20
+Xbias en enb reftop ib_even ib_odd ibias bias_ok dvdd avdd 0 bias
 VIN inp 0 0.912
 XDUT inp inn out ibias en enb avdd 0 buffer_output
 CL out 0 2p

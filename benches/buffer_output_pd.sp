@@ -7,7 +7,9 @@ VDD avdd 0 {vdd}
 VEN en 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 VENB enb 0 pwl(0 0 1u 0 1.01u {vdd})
 VDVDD dvdd 0 {dvdd}
-Xbias en enb ib_even ib_odd ibias bias_ok dvdd avdd 0 bias
+Vreftop reftop_source 0 1.424
+Rreftop reftop_source reftop 20
+Xbias en enb reftop ib_even ib_odd ibias bias_ok dvdd avdd 0 bias
 VIN inp 0 1.424
 XDUT inp out out ibias en enb avdd 0 buffer_output
 CL out 0 2p

@@ -5,7 +5,9 @@ VDD avdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0
 VDVDD dvdd 0 {dvdd}
-Xbias en enb ib_even ib_odd ibias bias_ok dvdd avdd 0 bias
+Vreftop reftop_source 0 1.424
+Rreftop reftop_source reftop 20
+Xbias en enb reftop ib_even ib_odd ibias bias_ok dvdd avdd 0 bias
 
 * SOURCE AND LOAD
 VSTEP src 0 pwl(0 0.4 200n 0.4 201n 1.424 1.2u 1.424 1.201u 0.4 2.2u 0.4)
@@ -17,7 +19,7 @@ CL out 0 2p
 * RAMP AS THE INTERSTAGE BUFFERS DELIVER IT
 * The same step at 2.5 V/us, from 200 ns to 610 ns and back from 1.2 us.
 VDD2 avdd2 0 {vdd}
-Xbias2 en enb ib_even2 ib_odd2 ibias2 bias_ok2 dvdd avdd2 0 bias
+Xbias2 en enb reftop ib_even2 ib_odd2 ibias2 bias_ok2 dvdd avdd2 0 bias
 VRAMP src2 0 pwl(0 0.4 200n 0.4 610n 1.424 1.2u 1.424 1.61u 0.4 2.2u 0.4)
 XRS2 src2 inp2 0 rppd w=2u l=30.7u
 CIN2 inp2 0 1p

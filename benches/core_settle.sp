@@ -53,7 +53,7 @@ Rf3b codeb_source f3b 1k
 Rf4b codeb_source f4b 1k
 
 * BIAS
-Xbias bias_on bias_onb ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
+Xbias bias_on bias_onb reftop ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
 Cbias_ok bias_ok 0 5f
 
 * COARSE PATH

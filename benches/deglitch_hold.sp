@@ -10,9 +10,11 @@ korladder deglitch hold: charge left on the held node by the switch
 * SUPPLIES AND ENABLES
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
+Vreftop reftop_source 0 1.424
+Rreftop reftop_source reftop 20
 Von on 0 {vdd}
 Voff off 0 0
-Xbias on off ib_low ib_mid ib_high bias_ok dvdd avdd 0 bias
+Xbias on off reftop ib_low ib_mid ib_high bias_ok dvdd avdd 0 bias
 Cbias_ok bias_ok 0 5f
 
 * TRACK

@@ -7,7 +7,7 @@ Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Von on 0 {vdd}
 Voff off 0 0
-Xbias on off ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
+Xbias on off reftop ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
 Cbias_ok bias_ok 0 5f
 
 * REFERENCES

@@ -3,9 +3,11 @@ korladder model parameters: output buffer, offsets, slew and small-signal settli
 * SUPPLIES AND ENABLES
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
+Vreftop reftop_source 0 1.424
+Rreftop reftop_source reftop 20
 Von on 0 {vdd}
 Voff off 0 0
-Xbias on off ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
+Xbias on off reftop ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
 Cbias_ok bias_ok 0 5f
 
 * SOURCE

@@ -9,6 +9,8 @@ bias start-up from a supply ramp and from enable, with the buffers' bias inputs 
 
 * SHARED SOURCES
 Vdvdd dvdd 0 {dvdd}
+Vreftop reftop_source 0 1.424
+Rreftop reftop_source reftop 20
 Vclk clk_source 0 pulse(0 {dvdd} 25n 1n 1n 24n 50n)
 Rclk clk_source clk_pin 1k
 Cclk clk_pin 0 5f
@@ -41,7 +43,7 @@ Xmonitor dvdd hold dvdd_ok avdd 0 dvdd_monitor
 Cbias_ok bias_ok 0 5f
 
 * BIAS AND BUFFERS
-Xbias bias_on bias_onb ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
+Xbias bias_on bias_onb reftop ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
 Xeven ineven n0 n0 ib_even buf_on buf_onb avdd_even 0 buffer_interstage
 Xodd inodd n32 n32 ib_odd buf_on buf_onb avdd_odd 0 buffer_interstage
 Xstring n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 0 fine_string

@@ -137,6 +137,15 @@ module tb_sequencer;
     end
   end
 
+  // A new code, then 10 ns past the edge that loads it, with the switch open.
+  task automatic change_code_into_hold;
+    repeat (2) @(posedge clk);
+    #10 code = ~code;
+    repeat (2) @(posedge clk);
+    #10;
+    check(!track, "switch not open for the code change");
+  endtask
+
   // CODE HOLD WINDOW
   // From the buf_en edge up to and including the ready edge, code_q must keep
   // the code sampled on the buf_en edge, whatever the code input does.
@@ -255,11 +264,7 @@ module tb_sequencer;
     check_time(ready_rise, expected_ready, "ready after bias_ok returned");
 
     // EN LOW DURING A HOLD
-    repeat (2) @(posedge clk);
-    #10 code = ~code;
-    repeat (2) @(posedge clk);
-    #10;
-    check(!track, "switch not open for the code change");
+    change_code_into_hold();
     en = 1'b0;
     #1;
     check_cleared("outputs not cleared at once by en low");
@@ -296,11 +301,7 @@ module tb_sequencer;
     // A third wake with bias_ok already high, then a code change and DVDD loss
     // while the switch is open.
     wait (ready);
-    repeat (2) @(posedge clk);
-    #10 code = ~code;
-    repeat (2) @(posedge clk);
-    #10;
-    check(!track, "switch not open for the code change");
+    change_code_into_hold();
     dvdd_ok = 1'b0;
     #1;
     check_cleared("outputs not cleared at once by dvdd_ok low");

@@ -2,7 +2,7 @@
 .subckt dac_core c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b bias_on bias_onb buf_on buf_onb track trackb bias_ok reftop refbot vout avdd dvdd vss
 
 * BIAS
-Xbias bias_on bias_onb ib_even ib_odd ib_out bias_ok dvdd avdd vss bias
+Xbias bias_on bias_onb reftop ib_even ib_odd ib_out bias_ok dvdd avdd vss bias
 
 * COARSE STRING AND TREES
 Xcoarse refbot t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 reftop vss coarse_string

@@ -15,15 +15,31 @@ XPA a b avdd avdd sg13_hv_pmos w=0.5u l=2u           ; about 6 uA, a fifth of th
 XPB b a avdd avdd sg13_hv_pmos w=0.5u l=2u
 XNC b clr vss vss sg13_hv_nmos w=1u l=1u             ; outweighs XPB with AVDD on its gate
 
-* OUTPUT BUFFERS
-* Each latch node drives its own two-stage buffer, so out and outb both see
-* the full drive and neither waits for the other.
-XP1 bb b avdd avdd sg13_hv_pmos w=2u l=1u
-XN1 bb b vss vss sg13_hv_nmos w=1u l=1u
-XP2 out bb avdd avdd sg13_hv_pmos w=8u l=1u          ; 2 pF in about 11 ns at ss_cold, by simulation
-XN2 out bb vss vss sg13_hv_nmos w=3u l=1u
-XP3 ab a avdd avdd sg13_hv_pmos w=2u l=1u
-XN3 ab a vss vss sg13_hv_nmos w=1u l=1u
-XP4 outb ab avdd avdd sg13_hv_pmos w=8u l=1u
-XN4 outb ab vss vss sg13_hv_nmos w=3u l=1u
+* SPLIT
+* Both outputs are taken from node b alone. Its slow rise through XPB then
+* delays out and outb alike, where one output per latch node put the whole
+* pull-up delay between them.
+XP1 x b avdd avdd sg13_hv_pmos w=8u l=1u             ; sharp edge at x for both paths
+XN1 x b vss vss sg13_hv_nmos w=3u l=1u
+
+* TRUE PATH
+XNT x avdd y vss sg13_hv_nmos w=2u l=0.45u           ; always on, stands in for XP3/XN3's delay
+XPT x vss y avdd sg13_hv_pmos w=4u l=0.45u
+XP2 out y avdd avdd sg13_hv_pmos w=16u l=1u          ; c0 line in about 1.5 ns, by simulation
+XN2 out y vss vss sg13_hv_nmos w=6u l=1u
+
+* COMPLEMENT PATH
+XP3 z x avdd avdd sg13_hv_pmos w=12u l=1u            ; z's edges as sharp as y's, by simulation
+XN3 z x vss vss sg13_hv_nmos w=3u l=1u
+XP4 outb z avdd avdd sg13_hv_pmos w=16u l=1u         ; as XP2 and XN2
+XN4 outb z vss vss sg13_hv_nmos w=6u l=1u
+
+* DESKEW PAIR
+* A weak inverter from each output back to the other holds the leading
+* output until the lagging one moves. It matters most on light lines, where
+* the paths' own mismatch is the larger part of the skew.
+XPK out outb avdd avdd sg13_hv_pmos w=6u l=1u        ; wider pair trades fs_cold skew for sf_hot skew
+XNK out outb vss vss sg13_hv_nmos w=1.5u l=1u
+XPL outb out avdd avdd sg13_hv_pmos w=6u l=1u
+XNL outb out vss vss sg13_hv_nmos w=1.5u l=1u
 .ends level_shifter
