@@ -50,7 +50,7 @@ Xstring n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n2
 Xtree_fine n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32
 + f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b c0 c0b fine_out avdd 0 tree_fine
 Xbuffer_out fine_out fb_out vout ib_out en enb avdd 0 buffer_output
-Xbias en enb ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
+Xbias en enb reftop ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
 Cload vout 0 2p
 Cbias_ok bias_ok 0 5f
 
