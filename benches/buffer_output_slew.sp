@@ -59,6 +59,15 @@ let settle_fall = (ts_fall - 1.201u)*1e9
 echo "settle_rise_ns = $&settle_rise"
 echo "settle_fall_ns = $&settle_fall"
 
+* OVERSHOOT
+* Beyond each final value after the step, as the deglitch hold delivers it.
+meas tran peak_rise max v(out) from=201n to=1.2u
+meas tran dip_fall min v(out) from=1.201u to=2.2u
+let overshoot_rise = (peak_rise - vhigh)*1e3
+let overshoot_fall = (vend - dip_fall)*1e3
+echo "overshoot_rise_mv = $&overshoot_rise"
+echo "overshoot_fall_mv = $&overshoot_fall"
+
 * LAG BEHIND THE RAMP
 * Time from the end of the input ramp to the last exit from the 0.5 mV band.
 meas tran vhigh2 find v(out2) at=1.195u

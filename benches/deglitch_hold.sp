@@ -2,7 +2,7 @@ korladder deglitch hold: charge left on the held node by the switch
 * Three copies hold 0.432, 0.912 and 1.420 V. Each takes its input through
 * about 4 kOhm of rppd and 100 fF, standing for the fine string's tap and the
 * fine tree, and drives the output buffer as a follower into 2 pF. Each
-* switch is driven by its own level shifter from a DVDD-level track pulse:
+* switch is driven by its own level shifter from a DVDD-level trackb pulse:
 * open at 1 us, closed again at 1.25 us as the sequencer does at 20 MHz.
 * With 1 pF on the input the charge left on the held node read five times
 * lower than in the whole circuit, where the fine tree's output is light.
@@ -17,15 +17,15 @@ Voff off 0 0
 Xbias on off reftop ib_low ib_mid ib_high bias_ok dvdd avdd 0 bias
 Cbias_ok bias_ok 0 5f
 
-* TRACK
-Vtrack track_source 0 pwl(0 {dvdd} 1u {dvdd} 1.001u 0 1.25u 0 1.251u {dvdd})
-Rtrack track_source track 1k
+* TRACKB
+Vtrackb trackb_source 0 pwl(0 0 1u 0 1.001u {dvdd} 1.25u {dvdd} 1.251u 0)
+Rtrackb trackb_source trackb 1k
 
 * LOW
 Vin_low source_low 0 0.432
 XRs_low source_low in_low 0 rppd w=2u l=30.7u
 XWin_low in_low 0 cparasitic c=100f
-XL_low track track_low trackb_low 0 dvdd avdd 0 level_shifter
+XL_low trackb trackb_low track_low 0 dvdd avdd 0 level_shifter
 Xhold_low in_low held_low track_low trackb_low avdd 0 deglitch
 XWheld_low held_low 0 cparasitic c=20f
 Xout_low held_low vout_low vout_low ib_low on off avdd 0 buffer_output
@@ -35,7 +35,7 @@ Cload_low vout_low 0 2p
 Vin_mid source_mid 0 0.912
 XRs_mid source_mid in_mid 0 rppd w=2u l=30.7u
 XWin_mid in_mid 0 cparasitic c=100f
-XL_mid track track_mid trackb_mid 0 dvdd avdd 0 level_shifter
+XL_mid trackb trackb_mid track_mid 0 dvdd avdd 0 level_shifter
 Xhold_mid in_mid held_mid track_mid trackb_mid avdd 0 deglitch
 XWheld_mid held_mid 0 cparasitic c=20f
 Xout_mid held_mid vout_mid vout_mid ib_mid on off avdd 0 buffer_output
@@ -45,7 +45,7 @@ Cload_mid vout_mid 0 2p
 Vin_high source_high 0 1.420
 XRs_high source_high in_high 0 rppd w=2u l=30.7u
 XWin_high in_high 0 cparasitic c=100f
-XL_high track track_high trackb_high 0 dvdd avdd 0 level_shifter
+XL_high trackb trackb_high track_high 0 dvdd avdd 0 level_shifter
 Xhold_high in_high held_high track_high trackb_high avdd 0 deglitch
 XWheld_high held_high 0 cparasitic c=20f
 Xout_high held_high vout_high vout_high ib_high on off avdd 0 buffer_output

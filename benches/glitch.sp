@@ -59,9 +59,9 @@ ain [clk_pin en_pin dvdd_ok bias_ok] [clk en dvdd_ok_d bias_ok_d] to_logic
 acode [c9_pin c8_pin c7_pin c6_pin c5_pin c4_pin c3_pin c2_pin c1_pin c0_pin]
 + [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] to_logic
 aseq [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 bias_ok_d dvdd_ok_d en clk]
-+ [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 track_d ready buf_en_d bias_en_d] sequencer
-aout [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 track_d ready buf_en_d bias_en_d]
-+ [q9_pin q8_pin q7_pin q6_pin q5_pin q4_pin q3_pin q2_pin q1_pin q0_pin track_pin ready_pin buf_en_pin bias_en_pin] to_dvdd
++ [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 trackb_d ready buf_en_d bias_en_d] sequencer
+aout [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 trackb_d ready buf_en_d bias_en_d]
++ [q9_pin q8_pin q7_pin q6_pin q5_pin q4_pin q3_pin q2_pin q1_pin q0_pin trackb_pin ready_pin buf_en_pin bias_en_pin] to_dvdd
 Rq0 q0_pin q0 1k
 Rq1 q1_pin q1 1k
 Rq2 q2_pin q2 1k
@@ -74,11 +74,11 @@ Rq8 q8_pin q8 1k
 Rq9 q9_pin q9 1k
 Rbias_en bias_en_pin bias_en 1k
 Rbuf_en buf_en_pin buf_en 1k
-Rtrack track_pin track 1k
+Rtrackb trackb_pin trackb 1k
 Rready ready_pin 0 1meg
 
 * DAC
-Xdac q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en buf_en track bias_ok dvdd_ok reftop refbot vout avdd dvdd 0 korladder
+Xdac q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en buf_en trackb bias_ok dvdd_ok reftop refbot vout avdd dvdd 0 korladder
 Cload vout 0 2p
 Cbias_ok bias_ok 0 5f
 Cdvdd_ok dvdd_ok 0 5f

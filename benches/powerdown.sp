@@ -4,8 +4,7 @@ korladder power-down current and output
 .include $ROOT/spice/korladder.spice
 
 * Three copies, each powered up from AVDD = 0 over 1 us:
-*   enlow, EN low with DVDD up (the sequencer holds every output low but
-*   track, which stays high in reset)
+*   enlow, EN low with DVDD up (the sequencer holds every output low)
 *   nodvdd, DVDD absent throughout
 *   ramp, DVDD absent until 10 us, then ramping to its level over 100 us with EN low
 
@@ -21,9 +20,8 @@ Crefbot refbot 0 10p
 Vavdd_enlow avdd_enlow 0 pwl(0 0 1u {vdd})
 Vdvdd_enlow dvdd_enlow 0 {dvdd}
 Rlow_enlow low_enlow 0 1k
-Rtrack_enlow dvdd_enlow track_enlow 1k
 Xenlow low_enlow low_enlow low_enlow low_enlow low_enlow low_enlow low_enlow low_enlow low_enlow low_enlow
-+ low_enlow low_enlow track_enlow bias_ok_enlow dvdd_ok_enlow reftop refbot vout_enlow avdd_enlow dvdd_enlow 0 korladder
++ low_enlow low_enlow low_enlow bias_ok_enlow dvdd_ok_enlow reftop refbot vout_enlow avdd_enlow dvdd_enlow 0 korladder
 Cload_enlow vout_enlow 0 2p
 
 * DVDD ABSENT
@@ -38,9 +36,8 @@ Cload_nodvdd vout_nodvdd 0 2p
 Vavdd_ramp avdd_ramp 0 pwl(0 0 1u {vdd})
 Vdvdd_ramp dvdd_ramp 0 pwl(0 0 10u 0 110u {dvdd})
 Rlow_ramp low_ramp 0 1k
-Rtrack_ramp dvdd_ramp track_ramp 1k
 Xramp low_ramp low_ramp low_ramp low_ramp low_ramp low_ramp low_ramp low_ramp low_ramp low_ramp
-+ low_ramp low_ramp track_ramp bias_ok_ramp dvdd_ok_ramp reftop refbot vout_ramp avdd_ramp dvdd_ramp 0 korladder
++ low_ramp low_ramp low_ramp bias_ok_ramp dvdd_ok_ramp reftop refbot vout_ramp avdd_ramp dvdd_ramp 0 korladder
 Cload_ramp vout_ramp 0 2p
 
 * KLU takes the run at ss_cold from about 18 minutes to about 2.

@@ -31,13 +31,13 @@ Rcode dvdd code_pin 1k
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=100p
 ain [clk_pin en_pin dvdd_ok bias_ok code_pin] [clk en dvdd_ok_d bias_ok_d d] to_logic
 aseq [d d d d d d d d d d bias_ok_d dvdd_ok_d en clk]
-+ [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 track_d ready buf_en_d bias_en_d] sequencer
-aout [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 track_d ready buf_en_d bias_en_d]
-+ [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 track ready_pin buf_en bias_en] to_dvdd
++ [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 trackb_d ready buf_en_d bias_en_d] sequencer
+aout [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 trackb_d ready buf_en_d bias_en_d]
++ [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 trackb ready_pin buf_en bias_en] to_dvdd
 Rready ready_pin 0 1meg
 
 * DAC
-Xdac q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en buf_en track bias_ok dvdd_ok reftop refbot vout avdd dvdd 0 korladder
+Xdac q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en buf_en trackb bias_ok dvdd_ok reftop refbot vout avdd dvdd 0 korladder
 Cload vout 0 2p
 Cbias_ok bias_ok 0 5f
 Cdvdd_ok dvdd_ok 0 5f

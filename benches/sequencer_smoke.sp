@@ -29,10 +29,10 @@ acode [code_high_pin code_low_pin code_low_pin code_low_pin code_low_pin code_lo
 
 * SEQUENCER
 * d_cosim takes each vector most significant bit first:
-* inputs {code[9:0], bias_ok, dvdd_ok, en, clk}, outputs {code_q[9:0], track, ready, buf_en, bias_en}.
+* inputs {code[9:0], bias_ok, dvdd_ok, en, clk}, outputs {code_q[9:0], trackb, ready, buf_en, bias_en}.
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=100p
 aseq [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 bias_ok dvdd_ok en clk]
-+ [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 track ready buf_en bias_en] sequencer
++ [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 trackb ready buf_en bias_en] sequencer
 
 aout [ready buf_en bias_en q9 q0] [ready_pin buf_en_pin bias_en_pin code_q9_pin code_q0_pin] to_dvdd
 rready ready_pin 0 1meg

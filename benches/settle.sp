@@ -16,14 +16,15 @@ Rrefbot refbot_source refbot 20
 Crefbot refbot 0 10p
 
 * CODE AND OUTPUT SWITCH
-* The sequencer's order at a 20 MHz clock: track falls on the edge that
-* samples the new code (3.95 us and 6.95 us), every code bit moves on the
-* next edge (4 us and 7 us), and track rises four periods later. Each step is
-* timed from its sampling edge. All edges are 1 ns through 1 kOhm.
+* The sequencer's order at a 20 MHz clock: trackb rises (the hold opens) on
+* the edge that samples the new code (3.95 us and 6.95 us), every code bit
+* moves on the next edge (4 us and 7 us), and trackb falls four periods
+* later. Each step is timed from its sampling edge. All edges are 1 ns
+* through 1 kOhm.
 Vcode code_source 0 pwl(0 0 4u 0 4.001u {dvdd} 7u {dvdd} 7.001u 0)
-Vtrack track_source 0 pwl(0 0 1u {dvdd} 3.95u {dvdd} 3.951u 0 4.2u 0 4.201u {dvdd}
-+ 6.95u {dvdd} 6.951u 0 7.2u 0 7.201u {dvdd})
-Rtrack track_source track 1k
+Vtrackb trackb_source 0 pwl(0 0 3.95u 0 3.951u {dvdd} 4.2u {dvdd} 4.201u 0
++ 6.95u 0 6.951u {dvdd} 7.2u {dvdd} 7.201u 0)
+Rtrackb trackb_source trackb 1k
 Rq0 code_source q0 1k
 Rq1 code_source q1 1k
 Rq2 code_source q2 1k
@@ -38,7 +39,7 @@ Rbias_en dvdd bias_en 1k
 Rbuf_en dvdd buf_en 1k
 
 * DAC
-Xdac q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en buf_en track bias_ok dvdd_ok reftop refbot vout avdd dvdd 0 korladder
+Xdac q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en buf_en trackb bias_ok dvdd_ok reftop refbot vout avdd dvdd 0 korladder
 Cload vout 0 2p
 Cbias_ok bias_ok 0 5f
 Cdvdd_ok dvdd_ok 0 5f

@@ -33,7 +33,7 @@ Vmeter_out avdd avdd_out 0
 * SEQUENCER
 ain [en_pin dvdd_ok bias_ok] [en dvdd_ok_d bias_ok_d] to_logic
 aseq [zero zero zero zero zero zero zero zero zero zero bias_ok_d dvdd_ok_d en clk]
-+ [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 track_d ready buf_en_d bias_en_d] sequencer
++ [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 trackb_d ready buf_en_d bias_en_d] sequencer
 aout [buf_en_d bias_en_d] [buf_en_pin bias_en_pin] to_dvdd
 Rbias_en bias_en_pin bias_en 1k
 Rbuf_en buf_en_pin buf_en 1k

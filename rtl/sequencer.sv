@@ -14,7 +14,7 @@ module sequencer #(
     output logic       bias_en,
     output logic       buf_en,
     output logic       ready,
-    output logic       track
+    output logic       trackb
 );
 
   localparam int CountWidth = $clog2(READY_CYCLES + 1);
@@ -133,7 +133,10 @@ module sequencer #(
   end
 
   // OUTPUT SWITCH
-  // track is high (switch closed) through reset, wake-up and power-down.
-  assign track = ~switch_open;
+  // trackb is high only while the switch is open. A cleared level shifter
+  // drives its output low, so the switch also stays closed while DVDD is
+  // absent, and no switch edge reaches the held node when the shifters are
+  // released in power-down.
+  assign trackb = switch_open;
 
 endmodule

@@ -13,14 +13,14 @@ module tb_reset;
   logic        bias_en;
   logic        buf_en;
   logic        ready;
-  logic        track;
+  logic        trackb;
   logic [13:0] outputs;
   logic        watching = 1'b0;
   int          unknown = 0;
 
   sequencer dut (.*);
 
-  assign outputs = {code_q, bias_en, buf_en, ready, track};
+  assign outputs = {code_q, bias_en, buf_en, ready, trackb};
 
   always #25 clk = ~clk;
 

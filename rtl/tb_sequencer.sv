@@ -21,7 +21,8 @@ module tb_sequencer;
   logic       bias_en;
   logic       buf_en;
   logic       ready;
-  logic       track;
+  logic       trackb;
+  logic       track;  // switch closed
 
   int  failures;
   int  holds;
@@ -41,8 +42,10 @@ module tb_sequencer;
       .bias_en(bias_en),
       .buf_en (buf_en),
       .ready  (ready),
-      .track  (track)
+      .trackb (trackb)
   );
+
+  assign track = ~trackb;
 
   initial begin
     clk = 1'b0;

@@ -8,17 +8,20 @@ XPU pb en avdd avdd sg13_hv_pmos w=2u l=1u ng=1
 
 * TAIL
 * Short units keep the gate area on pb small. With L = 2 um the pb node
-* recovered with a 45 ns time constant after each output step.
-XMT tail pb avdd avdd sg13_hv_pmos w=45.5u l=1u ng=7 ; 7 units, 35 uA
+* recovered with a 45 ns time constant after each output step. The tail must
+* stay under XM6's current divided by 1 + CL/Cc, so that XM5 still conducts
+* through a rising slew. At 35 uA it did not: n1 fell to ground, and its
+* return through Cc overshot a fast full-scale step by 61 mV at ff_hot.
+XMT tail pb avdd avdd sg13_hv_pmos w=32.5u l=1u ng=5 ; 5 units, 25 uA
 
 * INPUT PAIR
-* The wells sit at the common source. The load runs at gm/ID 8, so its gate stays
+* The wells sit at the common source. The load runs at gm/ID 9, so its gate stays
 * below the pair's saturation limit with 0.400 V at the input.
-XM1 n1 inp tail tail sg13_hv_pmos w=25u l=2u ng=2 ; gm/ID 6 for slew over GBW, 0.64 mV sigma
+XM1 n1 inp tail tail sg13_hv_pmos w=25u l=2u ng=2 ; gm/ID 7 at 12.5 uA, 0.64 mV sigma
 XM2 dm inn tail tail sg13_hv_pmos w=25u l=2u ng=2
 
 * MIRROR LOAD
-XM3 dm dm vss vss sg13_hv_nmos w=30u l=4u ng=2 ; gm/ID 8, 0.64 mV sigma
+XM3 dm dm vss vss sg13_hv_nmos w=30u l=4u ng=2 ; gm/ID 9, 0.64 mV sigma
 XM4 n1 dm vss vss sg13_hv_nmos w=30u l=4u ng=2
 
 * SECOND STAGE
@@ -27,7 +30,7 @@ XM6 out pb avdd avdd sg13_hv_pmos w=78u l=1u ng=12 ; 12 units, 60 uA for the ris
 
 * COMPENSATION
 XRZ n1 nz vss rppd w=2u l=32u ; about 4.2 kOhm, lead zero near 25 MHz
-XCC nz out cap_cmim w=40u l=40u ; 2.4 pF, slew 35 uA / Cc
+XCC nz out cap_cmim w=40u l=40u ; 2.4 pF, slew 25 uA / Cc
 
 * POWER-DOWN
 XND dm enb vss vss sg13_hv_nmos w=1u l=1u ng=1

@@ -13,11 +13,9 @@ Xodd t1 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25 t27 t29 t31 c1 c1b c2 c2b c3
 Xcore ineven inodd n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 ib_even ib_odd buf_on buf_onb avdd vss fine_core
 Xfine n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b c0 c0b fine_out avdd vss tree_fine
 
-* OUTPUT BUFFER
-* track and trackb are for the deglitch hold (spice/deglitch.spice), which is
-* not placed yet: with it, pd_output at ff_hot read 1.18 mV and the 0 to 1023
-* glitch at ff_hot 50.5 LSB (doc/notes/deglitch-charge.md).
-Xout fine_out vout vout ib_out buf_on buf_onb avdd vss buffer_output
+* DEGLITCH HOLD AND OUTPUT BUFFER
+Xhold fine_out held track trackb avdd vss deglitch
+Xout held vout vout ib_out buf_on buf_onb avdd vss buffer_output
 
 * WIRE LOAD ESTIMATES
 * Routing between blocks at about 0.1 fF/um over the floor plan's lengths.
@@ -25,6 +23,7 @@ Xout fine_out vout vout ib_out buf_on buf_onb avdd vss buffer_output
 XWineven ineven vss cparasitic c=30f
 XWinodd inodd vss cparasitic c=30f
 XWfine_out fine_out vss cparasitic c=30f
+XWheld held vss cparasitic c=20f
 XWvout vout vss cparasitic c=60f
 XWib_even ib_even vss cparasitic c=20f
 XWib_odd ib_odd vss cparasitic c=20f

@@ -2,18 +2,16 @@
 .subckt deglitch in held track trackb avdd vss
 
 * SWITCH
-* Closed (track high) in every state but the hold window of a code change, so
-* it carries no current in a static output.
+* Closed (track high, trackb low) in every state but the hold window of a
+* code change, so it carries no current in a static output.
 XN in track held vss sg13_hv_nmos w=1u l=0.45u       ; charge set by width; under 2 kOhm with XP from 0.400 to 1.424 V
 XP in trackb held avdd sg13_hv_pmos w=1u l=0.45u
 
 * DUMMIES
 * Drain and source shorted, driven by the opposite phase, they take back the
-* channel charge that the switch gives each side as it opens. The held side's
-* NMOS is 0.6 um rather than half size: the input side sits behind the fine
-* tree's kiloohms, so more than half of the charge reaches the held node
-* (deglitch_hold leaves 0.02 to 0.11 mV at the three corners).
-XNDH held trackb held vss sg13_hv_nmos w=0.6u l=0.45u
+* channel charge that the switch gives each side as it opens. Half size is
+* right once the shifter's true and complement edges are matched.
+XNDH held trackb held vss sg13_hv_nmos w=0.5u l=0.45u
 XPDH held track held avdd sg13_hv_pmos w=0.5u l=0.45u
 XNDI in trackb in vss sg13_hv_nmos w=0.5u l=0.45u
 XPDI in track in avdd sg13_hv_pmos w=0.5u l=0.45u

@@ -1,5 +1,5 @@
 * korladder analog macro: the signal path behind its level shifters
-.subckt korladder q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en buf_en track bias_ok dvdd_ok reftop refbot vout avdd dvdd vss
+.subckt korladder q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en buf_en trackb bias_ok dvdd_ok reftop refbot vout avdd dvdd vss
 
 * CODE SHIFTERS
 * q[4:0] is the fine code f and q[9:5] the coarse code c.
@@ -16,14 +16,15 @@ XLc4 q9 c4 c4b hold dvdd avdd vss level_shifter
 
 * ENABLES
 * Every latch is held off while DVDD is absent: the enables so that nothing
-* wakes, and the code latches so that none rests mid-rail and conducts.
+* wakes, and the code latches so that none rests mid-rail and conducts. The
+* switch's shifter takes trackb, so a held-off latch leaves the switch closed.
 XLbias bias_en bias_on bias_onb hold dvdd avdd vss level_shifter
 XLbuf buf_en buf_on buf_onb hold dvdd avdd vss level_shifter
-XLtrack track track_on track_onb hold dvdd avdd vss level_shifter
+XLtrack trackb trackb_on track_on hold dvdd avdd vss level_shifter
 Xmonitor dvdd hold dvdd_ok avdd vss dvdd_monitor
 
 * SIGNAL PATH
-Xcore c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b bias_on bias_onb buf_on buf_onb track_on track_onb bias_ok reftop refbot vout avdd dvdd vss dac_core
+Xcore c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b bias_on bias_onb buf_on buf_onb track_on trackb_on bias_ok reftop refbot vout avdd dvdd vss dac_core
 
 * WIRE LOAD ESTIMATES
 * hold runs past all thirteen shifters.

@@ -129,31 +129,41 @@ The flow figures are the worse of its slow and fast corners with a 5 % derate.
 The 20 Ohm reference sources cost about 2.6 mV at each end, a gain error that
 the end-point rows do not see.
 
-With the drawn core the worst INL fell from 1.15 LSB (schematic, the previous
-table) to 0.61 LSB. The extracted input pair is 32 devices a side, one for each
-finger, where the schematic has 8, and the kit draws its dL mismatch once for
-each device, so the drawn pair's simulated offset is smaller. The threshold
-term, which scales with area, is the same in both.
+The worst INL is set by the interstage buffers' offsets rather than by the
+strings. Each buffer's offset sigma is 0.20 to 0.21 mV (30 mismatch block runs
+at tt, runs/model.txt), and the difference between the even and odd buffers
+shifts every other coarse segment. The 1000 model draws built from those
+sigmas (`make model_records`, runs/model.txt) give a median INL of 0.29 LSB,
+a p99 of 0.90 LSB and a worst draw of 1.27 LSB, so the 20-sample worst of
+0.55 to 0.61 LSB in the table and the schematic's 1.15 LSB before the core was
+drawn are two draws from the same distribution. The drawn pair's split into 32
+devices a side is not the reason for the lower figure: by the kit's mismatch
+parameters (a hand calculation, not a run) it moves the pair's offset sigma by
+about 3 %.
 
 ### Code changes
 
-Once READY is high, the sequencer opens an output switch (track low) on the
-edge that samples a new code, loads the code register one edge later, and
-closes the switch four edges after that. spice/deglitch.spice holds the
-switch, its dummies and a 2 pF hold capacitor ([the deglitch note](doc/notes/deglitch.md)).
-It is driven through a thirteenth level shifter but is not placed in dac_core
-yet, so the output buffer still reads the fine tree directly. The settle
-bench times each step from its sampling edge, one period before the register
-moves.
+A deglitch hold (spice/deglitch.spice, [the deglitch note](doc/notes/deglitch.md))
+sits between the fine tree and the output buffer: a 1 um transmission gate
+with dummies and a 2 pF cap_cmim. Once READY is high, the sequencer opens it
+(trackb high) on the edge that samples a new code, loads the code register one
+edge later, and closes it four edges after that, so the kicks of the shifters
+and trees land on fine_out while the output buffer holds the old level. The
+switch's level shifter takes trackb, so a shifter cleared by the DVDD monitor
+leaves the switch closed. The level shifters' true and complement edges are
+matched to within 0.15 ns ([the level shifter note](doc/notes/level_shifter.md)).
 
 The glitch bench (benches/glitch.sp, `python3 -m korladder.glitch`) steps the
 whole circuit 511 to 512 and back, 31 to 32 and back, and 0 to 1023 and back,
 and prints the peak and area of the output outside the interval between the
 old and new levels, worst over the steps. Its two rows (peak at most 4 LSB,
-area at most 0.3 nV*s) are the project's own and stand in signoff/pending
-with their figures. With the hold placed (`signoff sim` at each corner during
-design) they read 0.20, 0.12 and 50.5 LSB and 0.044, 0.029 and 1.48 nV*s at
-tt, ss_cold and ff_hot. Without it the review measured about 48 LSB at tt.
+area at most 0.3 nV*s) are the project's own and gate CI at every corner.
+Without the hold the review measured about 48 LSB at tt.
+
+The hold costs settling time, because the output buffer starts to move only
+when the switch closes, 250 ns after the sampling edge at the 20 MHz clock.
+The settle bench times each step from its sampling edge, one period before
+the register moves.
 
 ### Crossings
 

@@ -24,9 +24,14 @@ NMOS dummy was then set by the deglitch_hold bench at tt:
 | Step on held, 0.432 / 0.912 / 1.420 V (mV) | -0.29 / -0.18 / -0.16 | +0.05 / +0.10 / +0.07 | +0.33 / +0.34 / +0.25 |
 
 ## Result
-With 0.6 um the step is 0.02 to 0.11 mV at tt, ss_cold and ff_hot, and the
-glitch bench at tt gives a peak of 0.20 LSB and an area of 0.044 nV*s. The
-dummy's best size depends on the shifter's edges. Matched true and
-complement edges are not yet built, and the bench must be run again when they are.
-The hold is not placed in dac_core yet, for the two misses at ff_hot named
-in [deglitch.md](deglitch.md).
+With 0.6 um the step was 0.02 to 0.11 mV at tt, ss_cold and ff_hot, and the
+glitch bench at tt gave a peak of 0.20 LSB and an area of 0.044 nV*s. Once
+the shifters' edges were matched, the same dummy left +0.23 to +0.42 mV, and
+the deglitch_hold bench at tt then read:
+
+| Held-side NMOS dummy | 0.4 um | 0.5 um |
+|---|---|---|
+| Step on held, 0.432 / 0.912 / 1.420 V (mV) | -0.28 / -0.22 / -0.12 | +0.03 / +0.04 / +0.09 |
+
+The dummies are now all half size, and the step is under 0.1 mV at the three
+corners (runs/deglitch.txt).

@@ -1,40 +1,46 @@
 # Deglitch hold
 
 A transmission gate between the fine tree's output (fine_out) and the output
-buffer's input (held), with a 2 pF cap_cmim hold capacitor on held. The cell
-and its drive are built, but the cell is not yet placed in dac_core, which
-passes fine_out straight to the output buffer: placed, it missed two figures
-at ff_hot (below). The
-sequencer drives it as track through a thirteenth level shifter, cleared with
-the others by the DVDD monitor's hold.
+buffer's input (held), with a 2 pF cap_cmim hold capacitor on held, placed in
+dac_core. The sequencer opens it around every code change once READY is
+high, so the kicks of the level shifters and trees land on fine_out while the
+output buffer holds the old level.
 
 | Edge of CLK | Action |
 |---|---|
-| k | the sampled code differs from code_q: track falls and the switch opens |
+| k | the sampled code differs from code_q: trackb rises and the switch opens |
 | k+1 | code_q loads the new code; shifters and trees switch, and their kicks land on fine_out |
-| k+5 | track rises (HOLD_CYCLES = 4); held moves to fine_out through the tree's resistance |
+| k+5 | trackb falls (HOLD_CYCLES = 4); held moves to fine_out through the tree's resistance |
 
-track stays high through reset, wake-up and power-down, so the wake sequence
-and the power-down pull-down are unchanged, and in a static output the switch
-carries no current. The switch is 1 um a side at L = 0.45 um. The dummies on
-each side are driven by the opposite phase. The held side's NMOS dummy is
-0.6 um, set by the deglitch_hold bench, because the input side sits behind
-the fine tree and takes less than half of the switch's charge.
+trackb reaches the switch through a thirteenth level shifter, cleared with
+the others by the DVDD monitor's hold. Its output is trackb on the AVDD side
+and its complement track, so a cleared shifter leaves the switch closed.
+trackb is low through reset, wake-up and power-down, and in a static output
+the switch carries no current.
+
+The switch is 1 um a side at L = 0.45 um, under 2 kOhm from 0.400 to
+1.424 V. The dummies on each side are half size and driven by the opposite
+phase. Half size is right only because the shifter's true and complement
+edges now arrive within 0.15 ns of each other.
+
+When the switch closes after a full-scale change, held moves by 1 V within
+about 40 ns, and the output buffer sees a step rather than the interstage
+buffers' ramp. Its tail was cut to 25 uA so that such a step does not
+overshoot ([the output buffer note](buffer_output-overshoot.md)).
 
 Figures (`signoff sim`, schematic blocks with the drawn fine core extracted):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Charge step on held when the switch opens, worst of 0.432, 0.912, 1.420 V (mV, deglitch_hold) | 0.10 | 0.07 | 0.11 |
-| Code-change glitch peak, worst step (LSB, glitch, hold placed) | 0.20 | 0.12 | 50.5 |
-| Code-change glitch area, worst step (nV*s, glitch, hold placed) | 0.044 | 0.029 | 1.48 |
-| Full-scale settling from the sampling edge (ns, settle, hold placed) | 494 | 665 | |
+| Charge step on held when the switch opens, worst of 0.432, 0.912, 1.420 V (mV, deglitch_hold, runs/deglitch.txt) | 0.092 | 0.087 | 0.071 |
+| Code-change glitch peak, worst step (LSB, glitch) | 0.26 | GLITCH_SS_PEAK | 1.30 |
+| Code-change glitch area, worst step (nV*s, glitch) | 0.072 | GLITCH_SS_AREA | 0.145 |
+| Full-scale settling from the sampling edge (ns, settle) | 513 | 681 | 478 |
+| Full-scale settling without the hold (ns, settle, earlier netlist) | 437 | 621 | 431 |
 
-With the hold placed, two figures miss at ff_hot. The 0 to 1023 step
-overshoots by 50.5 LSB, because held jumps by 1 V through the hold's RC of
-a few ns once the switch closes and the output buffer overshoots a step that
-fast (1023 to 0 undershoots by 10 LSB). In the powerdown bench's DVDD-ramp
-case, with EN low, the switch closes as the DVDD monitor releases the
-shifters and VOUT peaks at 1.18 mV against the 1 mV limit of pd_output.
+The glitch figures were read with a 0.6 um held-side dummy, before the
+dummies went to half size; the CI run gives the figures of this netlist. The
+hold costs 50 to 80 ns of full-scale settling, because the output buffer
+starts to move only when the switch closes, 250 ns after the sampling edge.
 
 The first cut and its charge error are in [deglitch-charge.md](deglitch-charge.md).
