@@ -33,8 +33,8 @@ Figures (`signoff sim`, schematic blocks with the drawn fine core extracted):
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Charge step on held when the switch opens, worst of 0.432, 0.912, 1.420 V (mV, deglitch_hold, runs/deglitch.txt) | 0.092 | 0.087 | 0.071 |
-| Code-change glitch peak, worst step (LSB, glitch) | 0.26 | GLITCH_SS_PEAK | 1.30 |
-| Code-change glitch area, worst step (nV*s, glitch) | 0.072 | GLITCH_SS_AREA | 0.145 |
+| Code-change glitch peak, worst step (LSB, glitch) | 0.26 | 0.20 | 1.30 |
+| Code-change glitch area, worst step (nV*s, glitch) | 0.072 | 0.060 | 0.145 |
 | Full-scale settling from the sampling edge (ns, settle) | 513 | 681 | 478 |
 | Full-scale settling without the hold (ns, settle, earlier netlist) | 437 | 621 | 431 |
 
