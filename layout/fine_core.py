@@ -37,7 +37,9 @@ STRING_UNITS = 32
 
 # CONNECTIONS
 # Drain, gate and source. PMOS bodies go to avdd through the well and NMOS bodies
-# to vss. In fine_core inn and out are one node, so the layout knows only out.
+# to vss. In fine_core inn and out are one node (n0 or n32), but they are drawn
+# apart and meet only at the string end, so that the feedback gates sense the
+# string on a wire that carries no current.
 NETS = {
     "XMB": ("pb", "pb", "avdd"),
     "XSB": ("pb", "enb", "ibias"),
@@ -46,7 +48,7 @@ NETS = {
     "XCB": ("vcn", "vcn", "vss"),
     "XMT": ("tail", "pb", "avdd"),
     "XM1": ("n1", "inp", "tail"),
-    "XM2": ("dm", "out", "tail"),
+    "XM2": ("dm", "inn", "tail"),
     "XM3": ("sm", "dm", "vss"),
     "XM4": ("s1", "dm", "vss"),
     "XM3C": ("dm", "vcn", "sm"),
@@ -68,7 +70,9 @@ CAPACITOR_NETS = ("s1", "out")  # top plate first
 # Rows from the top of a buffer. D is a dummy copy of its row's unit.
 PAIR_ROW = ["D"] + ["XM1", "XM2", "XM2", "XM1"] * 4 + ["D"]
 PMOS_ROW = ["XMT", "XMB", "XSB", "XPU", "XMC", "XM8", "XP9", "XM9"]
-NMOS_ROW = ["D", "XM3", "XM4", "XM4", "XM3", "D", "XM3C", "XM4C", "XM7", "XCB", "XM5", "XND", "XNO", "XNC", "XNS", "XNP"]
+NMOS_ROW = ["D", "XM3", "XM4", "XM4", "XM3", "D", "XM3C", "XM4C", "XM7", "XCB", "XND", "XNO", "XNC", "XNS", "XNP", "XM5"]
+PAIR_TRACKS = ["avdd", "n1", "inp", "inn", "dm", "tail"]  # mirror-symmetric about inp and inn
+STRAP = ("out", "XM9", "XM5")  # net, and the devices it joins across the NMOS row
 PORTS = ["inp", "ibias", "en", "enb", "avdd", "vss"]  # reach the bottom channel
 SHARED = ["avdd", "vss", "en", "enb"]  # joined between the two buffers
 TOP_PORTS = {"even": {"inp": "ineven", "ibias": "ib_even"}, "odd": {"inp": "inodd", "ibias": "ib_odd"}}
@@ -89,6 +93,8 @@ WIRE = 0.3
 TRACK_PITCH = 0.8
 TRUNK_PITCH = 1.0
 VIA = 0.19
+VIA_PITCH = 0.41  # doubled vias, at the 0.22 um via spacing
+STRAP_WIDTH = 2.0  # Metal5, XM9 to XM5
 PAD = 0.39  # via landing, above the 0.144 um2 minimum area
 TAP_X = -1.5  # tie connections, left of every row
 TRUNK_X = -4.0  # first trunk, further ones to the left
@@ -157,7 +163,7 @@ def pcell(name, params, rotate=False):
 
 def draw_string(cell, x0, y0):
     """The 32 units and two end dummies in a row, wired as a serpentine; returns the
-    Metal1 points of n0, n32 and the substrate tie."""
+    Metal1 points of n0 and n32 (feed and sense) and of the substrate tie."""
     width, length = STRING_UNIT
     unit = pcell("rppd", {"w": f"{width:g}u", "l": f"{length:g}u"})
     bottom = (y0 - 0.43, y0 - 0.13)
@@ -182,6 +188,7 @@ def draw_string(cell, x0, y0):
         rect(cell, METAL1, min(outer, x0 + dummy_x), top[0], max(outer, x0 + dummy_x + width), top[1])
         rect(cell, METAL1, outer - 0.15, bottom[0], outer + 0.15, top[1])
         points[f"n{node}"] = (outer, sum(bottom) / 2)
+        points[f"n{node}_sense"] = (outer, sum(top) / 2)
 
     # substrate tie under the row
     tie = pcell("ptap1", {"w": "1u", "l": f"{last + width:g}u"}, rotate=True)
@@ -204,8 +211,9 @@ class Device:
         self.width = fingers * (length + 0.38) + 0.3
         self.height = self.finger
 
-    def draw(self, cell, x, y):
-        """Places the Activ's lower left corner at (x, y); returns the Via2 points of each net."""
+    def draw(self, cell, x, y, doubled=()):
+        """Places the Activ's lower left corner at (x, y); returns the Via2 points of each
+        net, two for a net in doubled."""
         cell.add(gdstk.Reference(self.cell, (x, y)))
         pitch = self.length + 0.38
         stripes = [x + 0.15 + i * pitch for i in range(self.fingers + 1)]
@@ -235,8 +243,9 @@ class Device:
                 rect(cell, METAL1, stripe - 0.125, level - 0.195, stripe + 0.125, level + 0.195)
                 square(cell, VIA1, stripe, level, VIA)
             rect(cell, METAL2, own[0] - PAD / 2, level - PAD / 2, own[-1] + PAD / 2, level + PAD / 2)
-            square(cell, VIA2, stripes[index], level, VIA)
-            exits.setdefault(net, []).append((stripes[index], level))
+            for stripe in own[:2 if net in doubled else 1]:
+                square(cell, VIA2, stripe, level, VIA)
+                exits.setdefault(net, []).append((stripe, level))
         return exits
 
 
@@ -275,43 +284,62 @@ def buffer_cell():
     """One interstage buffer, drawn as the even one; the odd one is its mirror image."""
     cell = gdstk.Cell("buffer_interstage")
     assert set(DEVICES) == set(PAIR_ROW + PMOS_ROW + NMOS_ROW) - {"D"}, "a device is in no row"
-    rows = [("pmos", row_devices(PAIR_ROW, "XM1")),
-            ("pmos", row_devices(PMOS_ROW, "XMT")),
-            ("nmos", row_devices(NMOS_ROW, "XM3"))]
-    right = max(sum(d.width + GAP for d in row) for _, row in rows) - GAP
+    rows = [("pmos", PAIR_ROW, row_devices(PAIR_ROW, "XM1")),
+            ("pmos", PMOS_ROW, row_devices(PMOS_ROW, "XMT")),
+            ("nmos", NMOS_ROW, row_devices(NMOS_ROW, "XM3"))]
+    right = max(sum(d.width + GAP for d in row) for _, _, row in rows) - GAP
     edge = right + 2.0
     channels = []  # {net: (y, [x, ...])}
+    strap_exits = []
     y = 0.0
     well = []
 
     # DEVICE ROWS AND THEIR CHANNELS
-    for kind, row in rows:
+    for kind, names, row in rows:
         rail = "avdd" if kind == "pmos" else "vss"
         height = max(d.height for d in row)
         exits = {rail: [tie(cell, kind, -2.0, edge, y - 1.0)]}
         row_bottom = y - 3.0 - height
         x = 0.0
-        for device in row:
-            for net, points in device.draw(cell, x, row_bottom).items():
+        for name, device in zip(names, row):
+            strapped = name in STRAP[1:]
+            for net, points in device.draw(cell, x, row_bottom, STRAP[:1] if strapped else ()).items():
                 exits.setdefault(net, []).extend(points)
+                if strapped and net == STRAP[0]:
+                    strap_exits.extend(px for px, _ in points)
             x += device.width + GAP
         exits[rail].append(tie(cell, kind, -2.0, edge, row_bottom - 2.5))
         if kind == "pmos":
             well.extend([y + 1.0, row_bottom - 2.5 - 1.0])
         y = row_bottom - 4.0
 
+        order = PAIR_TRACKS if names is PAIR_ROW else sorted(exits)
+        assert sorted(order) == sorted(exits), "the pair channel's track list does not match its nets"
         channel = {}
-        for index, net in enumerate(sorted(exits)):
+        for index, net in enumerate(order):
             track_y = y - index * TRACK_PITCH
             for px, py in exits[net]:
                 rect(cell, METAL3, px - WIRE / 2, track_y - 0.2, px + WIRE / 2, py + 0.2)
                 square(cell, VIA3, px, track_y, VIA)
-            channel[net] = (track_y, [px for px, _ in exits[net]])
+            channel[net] = (track_y, [px for px, _ in exits[net]] + ([edge] if net == "inn" else []))
         channels.append(channel)
         y -= len(exits) * TRACK_PITCH + 1.5
         if kind == "nmos":
             rect(cell, TGO, -3.0, 1.0, edge + 1.0, row_bottom - 2.5 - 1.0)
     rect(cell, NWELL, -3.0, max(well), edge + 1.0, min(well))
+
+    # OUTPUT STRAP
+    # XM9 reaches XM5 on wide Metal5 with doubled vias at each end, so the output
+    # stage's current stays off the out trunk and the string feed.
+    net = STRAP[0]
+    strap_x = sum(strap_exits) / len(strap_exits)
+    for channel in channels[1:3]:
+        track_y, xs = channel[net]
+        for offset in (-VIA_PITCH / 2, VIA_PITCH / 2):
+            square(cell, VIA4, strap_x + offset, track_y, VIA)
+            xs.append(strap_x + offset)
+    rect(cell, METAL5, strap_x - STRAP_WIDTH / 2, channels[2][net][0] - WIRE / 2,
+         strap_x + STRAP_WIDTH / 2, channels[1][net][0] + WIRE / 2)
 
     # COMPENSATION CAPACITOR
     # The top plate leaves on TopMetal1 and comes down to Metal5 clear of the bottom plate.
@@ -360,7 +388,7 @@ def buffer_cell():
         rect(cell, METAL5, x - WIRE / 2, min(levels) - 0.2, x + WIRE / 2, max(levels) + 0.2)
 
     LIBRARY.add(cell)
-    return cell, {"edge": edge, "out": channels[2]["out"][0],
+    return cell, {"edge": edge, "out": channels[2]["out"][0], "inn": channels[0]["inn"][0],
                   "ports": {net: channels[3][net][0] for net in PORTS},
                   "trunks": trunk_x}
 
@@ -380,7 +408,8 @@ def fine_core():
     top.add(gdstk.Reference(buffer, (0, 0)))
     top.add(gdstk.Reference(buffer, (odd_origin, 0), rotation=3.141592653589793, x_reflection=True))
 
-    # string ends to the buffer outputs
+    # string ends to the buffer outputs, and their sense wires to the feedback gates
+    inn_y = info["inn"]
     for node, side_edge in (("n0", edge), (f"n{STRING_UNITS}", odd_origin - edge)):
         x, y = points[node]
         via_stack(top, x, y, 1, 3)
@@ -388,6 +417,12 @@ def fine_core():
         square(top, VIA3, x, out_y, VIA)
         rect(top, METAL4, min(x, side_edge) - 0.2, out_y - WIRE / 2, max(x, side_edge) + 0.2, out_y + WIRE / 2)
         label(top, node, METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+        x, y = points[f"{node}_sense"]
+        via_stack(top, x, y, 1, 5)
+        rect(top, METAL5, x - WIRE / 2, y - 0.2, x + WIRE / 2, inn_y + 0.2)
+        square(top, VIA4, x, inn_y, VIA)
+        rect(top, METAL4, min(x, side_edge) - 0.2, inn_y - WIRE / 2, max(x, side_edge) + 0.2, inn_y + WIRE / 2)
 
     # string tie to vss
     x, y = points["vss"]
