@@ -30,9 +30,13 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", type=Path, default=Path("build/records"))
     parser.add_argument("--samples", help="passed to signoff sim")
+    parser.add_argument("-D", dest="defines", action="append", default=[], metavar="NAME=VALUE",
+                        help="an entry of [vars], passed to signoff sim")
     args = parser.parse_args(argv)
 
     extra = ["--samples", args.samples] if args.samples is not None else []
+    for define in args.defines:
+        extra += ["-D", define]
     jobs = [(bench, corner) for bench in args.benches.split(",") for corner in args.corners.split(",")]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: run_one(args.config, *job, args.out, extra), jobs))
