@@ -68,7 +68,7 @@ Capacitance-only extraction cannot see a DC drop on a wire, so runs/fine_core_rc
 | ss_cold | 0.154 | 0.118 | |
 | ff_hot | 0.429 | 0.347 | 0.347 |
 
-Every figure is negative and largest at code 16, and it shrinks towards code 1008 (by 0.07 mV at tt and 0.15 mV at ff_hot). The two ends agree within 8 uV at every code. Most of the error is the follower's own, since the schematic gives the same figure as the capacitance-only netlist. The wiring adds 0.04 to 0.08 mV, the same at both ends and for both parities of the coarse segment. At ff_hot the 0.3 mV aim for the sense points is missed, by the schematic alone as well. We have not traced the wiring's share to one net. Probing the rails in the resistive netlist did not help, because Magic lumps each device terminal at one point and renumbers the pieces at every extraction.
+Every figure is negative and largest at code 16, and it shrinks towards code 1008 (by 0.07 mV at tt and 0.15 mV at ff_hot). The two ends agree within 8 uV at every code. Most of the error is the follower's own: at ff_hot the schematic gives the same figure as the capacitance-only netlist. The wiring adds 0.04 to 0.08 mV, the same at both ends and for both parities of the coarse segment. At ff_hot the 0.3 mV aim for the sense points is missed, by the schematic alone as well. We have not traced the wiring's share to one net. Probing the rails in the resistive netlist did not help, because Magic lumps each device terminal at one point and renumbers the pieces at every extraction.
 
 The linearity sweep (benches/linearity.sp, nominal, Gray order) was run at the three corners on both netlists. korladder/boundaries.py reads two sweeps and prints the DNL at the 31 coarse boundaries and the largest difference between them.
 
