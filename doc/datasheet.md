@@ -33,7 +33,7 @@ at every code.
  CODE[9:0] EN CLK (DVDD)                       bias_ok, dvdd_ok
       |     |   |                      +---------------------------+
    +--v-----v---v--+  code_q, bias_en, buf_en   +-------------+----+
-   |   sequencer   |--------------------------->| 12 level shifters | dvdd_monitor
+   |   sequencer   |--------------------------->| 13 level shifters | dvdd_monitor
    +-------+-------+                            +--+----------+-----+
            | READY                                 | c[4:0]   | f[4:0]
  REFTOP -+ coarse_string (32 x 250 Ohm) +- REFBOT |          |
@@ -45,7 +45,9 @@ at every code.
    +---------------------+-----------------+                  |
                          | n0..n32                            |
                      tree_fine <------------------------------+
-                         |
+                         | fine_out
+                   deglitch hold (2 pF) <-- track, trackb
+                         | held
                    buffer_output ---> VOUT (2 pF)      bias ---> three buffers
 ```
 
@@ -56,7 +58,8 @@ The internal signals between the sequencer and the analog macro are:
 | code_q[9:0] | sequencer | code level shifters | registered code |
 | bias_en | sequencer | enable level shifter | releases the bias |
 | buf_en | sequencer | enable level shifter | releases the three buffers |
-| bias_ok | bias | sequencer | bias current near its final value and AVDD above the detector threshold |
+| trackb | sequencer | switch level shifter | high while the deglitch hold is open around a code change |
+| bias_ok | bias | sequencer | bias current near its final value, AVDD above the detector threshold and REFTOP present |
 | dvdd_ok | dvdd_monitor | sequencer | low while DVDD or AVDD is absent, clears the sequencer |
 
 At each coarse boundary one interstage buffer keeps its tap and the fine code
@@ -82,6 +85,12 @@ Every testbench feeds each reference through 20 Ohm with 10 pF at the pin,
 and every digital input through 1 kOhm with 1 ns edges. The coarse string
 draws about 0.13 mA from REFTOP in operation (117 to 139 uA in `make
 avdd_ramp`, runs/avdd_ramp.txt).
+
+REFTOP and REFBOT must be settled before EN rises. The pin rule below makes
+REFTOP after AVDD the ordinary power-up order, and the DAC's output is right
+only once both references are. bias_ok includes a REFTOP-present check, and
+each of its rises restarts the wake-up count, but a reference still moving
+after READY moves VOUT with it.
 
 REFTOP and REFBOT must stay at or below AVDD + 0.3 V at all times, including
 power-up and power-down. A reference above AVDD forward-biases the PMOS
@@ -272,8 +281,9 @@ low. The next rise of EN starts a full wake-up.
 ### DVDD absent
 
 While DVDD is absent the DVDD monitor, which runs on AVDD, holds every one of
-the 12 level-shifter latches in its off state, so neither the bias nor a
-buffer can wake and no code line rests mid-rail. dvdd_ok is low and keeps the
+the 13 level-shifter latches in its off state, so neither the bias nor a
+buffer can wake, no code line rests mid-rail and the deglitch hold's switch
+stays closed. dvdd_ok is low and keeps the
 sequencer cleared. VOUT stays low with DVDD absent and while DVDD ramps up
 over 100 us with EN low. Both cases are in the power-down bench, within the
 0.0036 mV above.
@@ -294,13 +304,11 @@ schematic).
   strings, trees, output buffer, bias, level shifters and monitor are
   simulated from schematics with the kit's junction areas and estimated wire
   loads.
-- INL of the drawn core. The worst INL fell from 1.15 LSB on the schematic
-  (`signoff run` of commit f1a491b) to 0.61 LSB with the extracted core
-  (commit 14cb17a). The extracted input pair is 32 devices a side, one for
-  each finger, where the schematic has 8, and the kit draws its dL mismatch
-  once for each device, so the drawn pair's simulated offset is smaller. The
-  threshold term, which scales with area, is the same in both. Both figures
-  are within the 1.5 LSB limit.
+- INL spread. The worst INL of 20 mismatch samples is a draw from a wide
+  distribution set by the interstage buffers' offsets (0.20 to 0.21 mV
+  sigma each). The 1000 model draws at tt give a median of 0.29 LSB, a p99
+  of 0.90 LSB and a worst draw of 1.27 LSB (`make model_records`,
+  runs/model.txt), all within the 1.5 LSB limit.
 - Gain error. The 20 Ohm reference sources cost about 2.6 mV at each end of
   the range (commit 14cb17a). The end-point rows do not see it, and no row
   limits it.
