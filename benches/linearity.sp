@@ -65,7 +65,7 @@ Ren en_source en 100
 Renb enb_source enb 100
 
 * DAC
-Xcore c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b en enb en enb en enb bias_ok reftop refbot vout avdd dvdd 0 dac_core
+Xdac c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b en enb en enb en enb bias_ok reftop refbot vout avdd dvdd 0 dac_core
 Cload vout 0 2p
 Cbias_ok bias_ok 0 5f
 
@@ -75,7 +75,7 @@ Cbias_ok bias_ok 0 5f
 
 * Newton finds no operating point at fs, -40 C with the extracted core
 * unless the bias core and the followers start near their code-0 solution.
-.nodeset v(xcore.xbias.ng)=0.67 v(xcore.xbias.rs)=0.052 v(xcore.n0)=0.402 v(xcore.n32)=0.434 v(vout)=0.402
+.nodeset v(xdac.xbias.ng)=0.67 v(xdac.xbias.rs)=0.052 v(xdac.n0)=0.402 v(xdac.n32)=0.434 v(vout)=0.402
 
 .control
 save v(vout)

@@ -14,31 +14,55 @@ Vrefbot refbot_source 0 0.400
 Rrefbot refbot_source refbot 20
 Crefbot refbot 0 10p
 
-* CODE AT AVDD LEVELS
-* The fine code is held at 16; csel selects the coarse code.
+* CODE AND ENABLES AT AVDD LEVEL
+* The fine code is held at 16; csel selects the coarse code. Every line
+* reaches its gates through 1 kOhm, about the on-resistance of a level
+* shifter's output stage, so the bench holds no gate at AC ground.
 Vcsel csel 0 15
-Bc0 c0 0 V = {vdd} * (floor((v(csel) + 0.5) / 1) - 2 * floor((v(csel) + 0.5) / 2))
-Bc1 c1 0 V = {vdd} * (floor((v(csel) + 0.5) / 2) - 2 * floor((v(csel) + 0.5) / 4))
-Bc2 c2 0 V = {vdd} * (floor((v(csel) + 0.5) / 4) - 2 * floor((v(csel) + 0.5) / 8))
-Bc3 c3 0 V = {vdd} * (floor((v(csel) + 0.5) / 8) - 2 * floor((v(csel) + 0.5) / 16))
-Bc4 c4 0 V = {vdd} * (floor((v(csel) + 0.5) / 16) - 2 * floor((v(csel) + 0.5) / 32))
-Bc0b c0b 0 V = {vdd} - v(c0)
-Bc1b c1b 0 V = {vdd} - v(c1)
-Bc2b c2b 0 V = {vdd} - v(c2)
-Bc3b c3b 0 V = {vdd} - v(c3)
-Bc4b c4b 0 V = {vdd} - v(c4)
-Vf0 f0 0 0
-Vf1 f1 0 0
-Vf2 f2 0 0
-Vf3 f3 0 0
-Vf4 f4 0 {vdd}
-Vf0b f0b 0 {vdd}
-Vf1b f1b 0 {vdd}
-Vf2b f2b 0 {vdd}
-Vf3b f3b 0 {vdd}
-Vf4b f4b 0 0
-Ven en 0 {vdd}
-Venb enb 0 0
+Bc0 c0_source 0 V = {vdd} * (floor((v(csel) + 0.5) / 1) - 2 * floor((v(csel) + 0.5) / 2))
+Bc1 c1_source 0 V = {vdd} * (floor((v(csel) + 0.5) / 2) - 2 * floor((v(csel) + 0.5) / 4))
+Bc2 c2_source 0 V = {vdd} * (floor((v(csel) + 0.5) / 4) - 2 * floor((v(csel) + 0.5) / 8))
+Bc3 c3_source 0 V = {vdd} * (floor((v(csel) + 0.5) / 8) - 2 * floor((v(csel) + 0.5) / 16))
+Bc4 c4_source 0 V = {vdd} * (floor((v(csel) + 0.5) / 16) - 2 * floor((v(csel) + 0.5) / 32))
+Bc0b c0b_source 0 V = {vdd} - v(c0_source)
+Bc1b c1b_source 0 V = {vdd} - v(c1_source)
+Bc2b c2b_source 0 V = {vdd} - v(c2_source)
+Bc3b c3b_source 0 V = {vdd} - v(c3_source)
+Bc4b c4b_source 0 V = {vdd} - v(c4_source)
+Vf0 f0_source 0 0
+Vf1 f1_source 0 0
+Vf2 f2_source 0 0
+Vf3 f3_source 0 0
+Vf4 f4_source 0 {vdd}
+Vf0b f0b_source 0 {vdd}
+Vf1b f1b_source 0 {vdd}
+Vf2b f2b_source 0 {vdd}
+Vf3b f3b_source 0 {vdd}
+Vf4b f4b_source 0 0
+Ven en_source 0 {vdd}
+Venb enb_source 0 0
+Rc0 c0_source c0 1k
+Rc1 c1_source c1 1k
+Rc2 c2_source c2 1k
+Rc3 c3_source c3 1k
+Rc4 c4_source c4 1k
+Rc0b c0b_source c0b 1k
+Rc1b c1b_source c1b 1k
+Rc2b c2b_source c2b 1k
+Rc3b c3b_source c3b 1k
+Rc4b c4b_source c4b 1k
+Rf0 f0_source f0 1k
+Rf1 f1_source f1 1k
+Rf2 f2_source f2 1k
+Rf3 f3_source f3 1k
+Rf4 f4_source f4 1k
+Rf0b f0b_source f0b 1k
+Rf1b f1b_source f1b 1k
+Rf2b f2b_source f2b 1k
+Rf3b f3b_source f3b 1k
+Rf4b f4b_source f4b 1k
+Ren en_source en 1k
+Renb enb_source enb 1k
 
 * SIGNAL PATH
 Xcoarse refbot t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 reftop 0 coarse_string
