@@ -1,9 +1,11 @@
 korladder model full-scale settling, code 0 to 1023 and back
 * The code steps as in the settle bench: every bit rises at 4 us and falls
-* at 7 us with 1 ns edges.
+* at 7 us with 1 ns edges. $TRACK is the settle bench's track strobe when
+* dac_core places the output switch, and DVDD otherwise.
 .include $RUN/model.card
 Vcode code 0 pwl(0 0 4u 0 4.001u {dvdd} 7u {dvdd} 7.001u 0)
-Nkorladder code code code code code code code code code code vout korladder_model
+Vtrack track 0 $TRACK
+Nkorladder code code code code code code code code code code track vout korladder_model
 
 .options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
 .control

@@ -4,7 +4,8 @@ korladder model output for a sine code, 1 MS/s
 * grid, so each point is the end of an update period.
 .include $RUN/model.card
 .include $RUN/tone_code.sp
-Nkorladder d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vout korladder_model
+Vtrack track 0 {dvdd}
+Nkorladder d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 track vout korladder_model
 
 .options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
 .control

@@ -15,7 +15,8 @@ B6 d6 0 v = {dvdd}*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
 B7 d7 0 v = {dvdd}*(floor((v(code)+0.5)/128) - 2*floor((v(code)+0.5)/256))
 B8 d8 0 v = {dvdd}*(floor((v(code)+0.5)/256) - 2*floor((v(code)+0.5)/512))
 B9 d9 0 v = {dvdd}*(floor((v(code)+0.5)/512) - 2*floor((v(code)+0.5)/1024))
-Nkorladder d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vout korladder_model
+Vtrack track 0 {dvdd}
+Nkorladder d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 track vout korladder_model
 
 * Newton stops within reltol of the last code's answer unless the
 * tolerances are far below 1 LSB.

@@ -3,7 +3,10 @@
 The model's parameters come from three block runs at the corner (the coarse
 string's taps, the interstage pair with the fine string and its load, and the
 output buffer into 2 pF). The model's full-scale step is then compared with
-the transistors' own, which none of its parameters was taken from.
+the transistors' own, which none of its parameters was taken from, and so are
+four small steps on which nothing was fitted: 511 to 512 and back at
+mid-scale, and 31 to 32 and back at a coarse boundary. The SFDR is that of the
+nominal model, with no mismatch.
 """
 
 import argparse
@@ -18,7 +21,7 @@ from pathlib import Path
 import numpy
 
 from korladder.linearity import SweepError, figures as linearity_figures, read_sweep
-from korladder.settling import FALL, RISE, WaveformError, read_waveform, step_figures
+from korladder.settling import FALL, RISE, WaveformError, read_waveform, settling_time, step_figures
 from korladder.wrdata import print_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,6 +40,25 @@ SLEW_RANGE = (1e4, 1e10)
 TONE_SAMPLES = 4096
 TONE_CYCLES = 41        # 10.01 kHz at 1 MS/s, prime to the record length
 TONE_AMPLITUDE = 511.0
+
+# Small steps of benches/model_steps*.sp, each from the edge that samples its
+# code to the next such edge.
+SMALL_STEPS = {
+    "mid_rise": (3.95e-6, 4.95e-6),
+    "mid_fall": (4.95e-6, 5.95e-6),
+    "boundary_rise": (6.95e-6, 7.95e-6),
+    "boundary_fall": (7.95e-6, 8.95e-6),
+}
+
+# Track strobes of the settle bench and of the small-step deck. The model's
+# output switch follows them only when dac_core places the deglitch cell.
+STEP_TRACK = ("pwl(0 {dvdd} 3.95u {dvdd} 3.951u 0 4.2u 0 4.201u {dvdd}"
+              " 6.95u {dvdd} 6.951u 0 7.2u 0 7.201u {dvdd})")
+STEPS_TRACK = "pwl(0 {dvdd}" + "".join(
+    f" {edge}u {{dvdd}} {edge + 0.001:g}u 0 {edge + 0.25:g}u 0 {edge + 0.251:g}u {{dvdd}}"
+    for edge in (3.95, 4.95, 5.95, 6.95, 7.95)) + ")"
+HOLD_TAU = 8e-9         # about 4 kOhm of fine tree into the 2 pF hold capacitor
+DAC_CORE = ROOT / "spice" / "dac_core.spice"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
 
@@ -226,10 +248,31 @@ def dc_transfer(params, run, name="model_transfer"):
     return read_sweep(run / "model_transfer.dat")
 
 
+def hold_placed(path=DAC_CORE):
+    """Whether dac_core instantiates the deglitch cell in front of its output buffer."""
+    lines = Path(path).read_text().splitlines()
+    return any(line.split()[-1] == "deglitch" for line in lines
+               if line[:1] in "Xx" and len(line.split()) > 1)
+
+
+def track_source(strobe):
+    return strobe if hold_placed() else "{dvdd}"
+
+
 def model_step(params, run):
-    run = run_model(params, run, "model_step.sp", "model_step")
+    run = run_model(params, run, "model_step.sp", "model_step", {"$TRACK": track_source(STEP_TRACK)})
     times, volts = read_waveform(run / "model_step.dat")
     return step_figures(times, volts, RISE, FALL, BAND)
+
+
+def small_step_figures(times, volts, band=BAND):
+    """Settling time in ns of each of SMALL_STEPS."""
+    return {name: settling_time(times, volts, *window, band)[0] * 1e9 for name, window in SMALL_STEPS.items()}
+
+
+def model_small_steps(params, run):
+    run = run_model(params, run, "model_steps.sp", "model_steps", {"$TRACK": track_source(STEPS_TRACK)})
+    return small_step_figures(*read_waveform(run / "model_steps.dat"))
 
 
 def tone_codes(samples=TONE_SAMPLES, cycles=TONE_CYCLES, amplitude=TONE_AMPLITUDE):
@@ -299,6 +342,23 @@ def transistor_step(run, header, netlist):
     return step_figures(times, volts, RISE, FALL, BAND)
 
 
+def transistor_small_steps(run, header, netlist):
+    """The small steps of benches/model_steps_transistors.sp on the netlist of this run."""
+    text = compose(BENCHES / "model_steps_transistors.sp", run, [header, netlist], drop=CELLS_IN_NETLIST)
+    run_deck(text, run, "transistor_steps")
+    return small_step_figures(*read_waveform(Path(run) / "transistor_steps.dat"))
+
+
+def small_step_error_pct(model, transistors):
+    """The worst small step's settling-time difference, in percent of the transistors' time."""
+    errors = []
+    for name in SMALL_STEPS:
+        if transistors[name] <= 0:
+            raise ModelError(f"transistor steps: {name} settles at once")
+        errors.append(abs(model[name] - transistors[name]) / transistors[name] * 100)
+    return max(errors)
+
+
 def settle_error_pct(model, transistors):
     """The worse edge's settling-time difference, in percent of the transistors' time."""
     errors = []
@@ -335,6 +395,8 @@ def main(argv=None):
         return 1
     try:
         params, measured = parameters(*block_runs(run, header, netlist))
+        if hold_placed():
+            params["hold_tau"] = HOLD_TAU
         (Path(run) / "model.json").write_text(json.dumps(params, indent=1) + "\n")
         print_figures({**summary(params), **measured})
         if args.blocks_only:
@@ -344,6 +406,8 @@ def main(argv=None):
 
         model = model_step(params, run)
         transistors = transistor_step(run, header, netlist)
+        model_small = model_small_steps(params, run)
+        transistors_small = transistor_small_steps(run, header, netlist)
         tone, _ = model_tone(params, run)
         static = linearity_figures(dc_transfer(params, run))
     except (ModelError, WaveformError, SweepError) as error:
@@ -356,6 +420,9 @@ def main(argv=None):
         "transistor_rise_ns": transistors["settle_rise_ns"],
         "transistor_fall_ns": transistors["settle_fall_ns"],
         "settle_error_pct": settle_error_pct(model, transistors),
+        **{f"model_{name}_ns": value for name, value in model_small.items()},
+        **{f"transistor_{name}_ns": value for name, value in transistors_small.items()},
+        "small_step_error_pct": small_step_error_pct(model_small, transistors_small),
         "inl_lsb": static["inl_max_lsb"],
         "dnl_lsb": static["dnl_max_lsb"],
         **tone,

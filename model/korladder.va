@@ -1,11 +1,11 @@
 // Behavioural model of the korladder DAC, from its block runs at one corner.
 `include "disciplines.vams"
 
-module korladder(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, vout);
-  input d0, d1, d2, d3, d4, d5, d6, d7, d8, d9;
+module korladder(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, track, vout);
+  input d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, track;
   output vout;
-  electrical d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, vout;
-  electrical even, odd, out;  // interstage outputs n0, n32 and the output buffer
+  electrical d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, track, vout;
+  electrical even, odd, held, out;  // interstage outputs n0, n32, the output buffer's input and output
 
   // COARSE STRING TAPS
   parameter real tap0 = 0.400, tap1 = 0.432, tap2 = 0.464, tap3 = 0.496;
@@ -35,7 +35,12 @@ module korladder(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, vout);
   parameter real out_slew_rise = 13e6 from (0:inf), out_slew_fall = 15e6 from (0:inf);
   parameter real out_tau_rise = 30e-9 from (0:inf), out_tau_fall = 30e-9 from (0:inf);
 
-  parameter real threshold = 0.6;   // code bit level, half of DVDD
+  // OUTPUT SWITCH
+  // The output buffer's input follows the fine tree with hold_tau while
+  // track is high and keeps its level while track is low.
+  parameter real hold_tau = 0.1e-9 from (0:inf);  // transparent unless set
+
+  parameter real threshold = 0.6;   // code bit and track level, half of DVDD
   parameter real cstate = 1e-12;    // scale of the state nodes' currents
 
   integer coarse, fine, even_index, odd_index, position;
@@ -125,9 +130,15 @@ module korladder(d0, d1, d2, d3, d4, d5, d6, d7, d8, d9, vout);
     position = (coarse % 2 == 0) ? fine : 32 - fine;
     fine_level = V(even) + (V(odd) - V(even)) * position / 32.0;
 
+    // OUTPUT SWITCH
+    // A leak of 1e-9 of the closed conductance keeps the held node defined
+    // at DC while track is low.
+    I(held) <+ cstate * ddt(V(held));
+    I(held) <+ -cstate / hold_tau * (V(track) > threshold ? 1 : 1e-9) * (fine_level - V(held));
+
     // OUTPUT BUFFER
     I(out) <+ cstate * ddt(V(out));
-    I(out) <+ -cstate * follow(fine_level + offset(fine_level, out_offset_low, out_offset_high, level_low, level_high) - V(out),
+    I(out) <+ -cstate * follow(V(held) + offset(V(held), out_offset_low, out_offset_high, level_low, level_high) - V(out),
                                out_slew_rise, out_slew_fall, out_tau_rise, out_tau_fall);
     V(vout) <+ V(out);
   end

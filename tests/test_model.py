@@ -5,6 +5,7 @@ import pytest
 
 from korladder import distribution, model
 from korladder.model import ModelError
+from korladder.settling import WaveformError
 
 LSB = 1e-3
 TAU = 30e-9
@@ -129,6 +130,48 @@ def test_settle_error_takes_the_worse_edge_in_both_orders():
     assert model.settle_error_pct({"settle_rise_ns": 420.0, "settle_fall_ns": 450.0}, transistors) == pytest.approx(10)
 
 
+def test_small_step_error_takes_the_worst_step_in_both_orders():
+    transistors = {"mid_rise": 100.0, "mid_fall": 200.0, "boundary_rise": 50.0, "boundary_fall": 80.0}
+    close = {"mid_rise": 110.0, "mid_fall": 190.0, "boundary_rise": 60.0, "boundary_fall": 80.0}
+    assert model.small_step_error_pct(close, transistors) == pytest.approx(20)
+    assert model.small_step_error_pct(transistors, close) == pytest.approx(100 / 6)
+
+
+def test_small_step_that_settles_at_once_fails():
+    transistors = {"mid_rise": 100.0, "mid_fall": 0.0, "boundary_rise": 50.0, "boundary_fall": 80.0}
+    with pytest.raises(ModelError, match="mid_fall"):
+        model.small_step_error_pct(transistors, transistors)
+
+
+def test_small_steps_of_a_known_waveform():
+    times = [k * 1e-9 for k in range(9001)]
+    volts = []
+    for t in times:
+        if t < 4e-6:
+            volts.append(0.911)
+        elif t < 5e-6:
+            volts.append(0.912 - 1e-3 * math.exp(-(t - 4e-6) / 20e-9))
+        else:
+            volts.append(0.912)
+    figures = model.small_step_figures(times, volts)
+    assert figures["mid_rise"] == pytest.approx(50 + 20 * math.log(2), abs=1.5)
+    assert figures["mid_fall"] == pytest.approx(0, abs=1e-9)
+
+
+def test_truncated_small_steps_fail():
+    times = [k * 1e-9 for k in range(8000)]
+    with pytest.raises(WaveformError):
+        model.small_step_figures(times, [0.9] * len(times))
+
+
+def test_hold_is_placed_only_by_an_instance(tmp_path):
+    core = tmp_path / "dac_core.spice"
+    core.write_text("* track and trackb are for the deglitch hold\nXout fine_out vout vout ib_out on off avdd vss buffer_output\n")
+    assert not model.hold_placed(core)
+    core.write_text("Xhold fine_out held track trackb avdd vss deglitch\n")
+    assert model.hold_placed(core)
+
+
 def test_spectrum_of_a_known_harmonic():
     samples, cycles = 4096, 41
     k = numpy.arange(samples)
@@ -233,3 +276,15 @@ def test_incomplete_parameter_file_fails(tmp_path):
         distribution.read_parameters(path)
     with pytest.raises(distribution.RecordError, match="no parameter file"):
         distribution.read_parameters(tmp_path / "missing.json")
+
+
+# OUTPUT SWITCH OF THE VERILOG-A MODEL
+
+def test_output_keeps_its_level_while_track_is_low(tmp_path):
+    params = {**ideal_taps(), "hold_tau": 8e-9}
+    run = model.run_model(params, tmp_path, "model_steps.sp", "model_steps", {"$TRACK": model.STEPS_TRACK})
+    times, volts = (numpy.array(v) for v in model.read_waveform(run / "model_steps.dat"))
+    held = volts[(times > 4.05e-6) & (times < 4.19e-6)]
+    assert numpy.abs(held - 0.911).max() < 1e-5
+    assert volts[numpy.searchsorted(times, 4.9e-6)] == pytest.approx(0.912, abs=1e-5)
+    assert volts[numpy.searchsorted(times, 8.9e-6)] == pytest.approx(0.431, abs=1e-5)

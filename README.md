@@ -80,8 +80,11 @@ nodes with a slew rate and a time constant for each edge. The model bench
 (`python3 -m korladder.model`) takes every parameter from three block runs at
 its corner (the coarse string, the extracted interstage pair in its real
 coarse path and load, the output buffer into 2 pF), then compares the model's
-full-scale step with the transistors' own at the same corner and prints the
-model's SFDR for a 10 kHz tone. [The model note](doc/notes/model.md) gives
+full-scale step and four small steps (511 to 512 and 31 to 32, both ways)
+with the transistors' own at the same corner and prints the nominal model's
+SFDR for a 10 kHz tone. That SFDR has no mismatch in it, so it shows little
+more than the code's own rounding; the lowest of 20 mismatch draws is 75.0 dB
+(runs/model.txt). [The model note](doc/notes/model.md) gives
 the equations, the parameters and figures at each corner, and
 [the settling note](doc/notes/model-settling.md) the two first cuts that
 missed.
@@ -123,7 +126,7 @@ their margins.
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
 | Sequencer flow: routing violations, setup and hold slack (ns) | 0, > 0, > 0 | 0, 9.50, 0.098 | | | met |
 | Model against transistors, settling, worse edge (%) | 15 | 2.97 | 0.81 | 3.53 | met |
-| SFDR, 10 kHz at 1 MS/s, model (dB), stretch | 60 | 79.1 | 79.9 | 78.9 | met |
+| SFDR, 10 kHz at 1 MS/s, nominal model without mismatch (dB), stretch | 60 | 79.1 | 79.9 | 78.9 | met |
 
 The flow figures are the worse of its slow and fast corners with a 5 % derate.
 The 20 Ohm reference sources cost about 2.6 mV at each end, a gain error that

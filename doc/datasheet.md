@@ -107,6 +107,8 @@ the distance of the worst figure from its limit, in the row's unit, and a
 negative margin is marked missed. A dash marks a corner at which the
 specification does not state the row, and "not run" marks a row that the
 named run did not measure. The SFDR row is a stretch row and gates nothing.
+Its figure is the nominal model's, with no mismatch; over 20 mismatch draws
+at tt the lowest is 75.0 dB (runs/model.txt).
 
 The source column says what was simulated:
 
@@ -138,7 +140,7 @@ The source column says what was simulated:
 | Code error at the end of each update, typical (LSB) | ≤ 1 | 0.04339 | - | - | 0.9566 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
 | Code error at the end of each update (LSB) | ≤ 1 | 0.04339 | 0.03207 | 0.2361 | 0.7639 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
 | Model against transistors, full-scale settling (%) | ≤ 15 | 2.97 | 0.8052 | 3.534 | 11.47 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit e3d6232 |
-| SFDR, 10 kHz tone at 1 MS/s, model (dB), stretch | ≥ 60 | 79.13 | 79.87 | 78.87 | 18.87 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit e3d6232 |
+| SFDR, 10 kHz tone at 1 MS/s, nominal model without mismatch (dB), stretch | ≥ 60 | 79.13 | 79.87 | 78.87 | 18.87 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit e3d6232 |
 | Sequencer testbench failures | ≤ 0 | 0 | - | - | 0 | RTL | signoff run signoff/korladder.toml, commit e3d6232 |
 | Sequencer outputs unknown after reset | ≤ 0 | 0 | - | - | 0 | RTL | signoff run signoff/korladder.toml, commit e3d6232 |
 | Sequencer routing violations | ≤ 0 | 0 | - | - | 0 | routed netlist | signoff run signoff/korladder.toml, commit e3d6232 |

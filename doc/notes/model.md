@@ -7,9 +7,10 @@ model/korladder.va is compiled by OpenVAF (`make model`) into build/model/korlad
 - each interstage buffer's offset, linear between 0.400 and 1.424 V, so its gain error is kept
 - the fine string as an ideal interpolation from n0 to n32, counting up at even coarse codes and down at odd ones
 - the output buffer's offset, linear in the same way
+- the output switch of the deglitch hold: the output buffer's input follows the fine level with hold_tau while the track input is high and keeps its level while it is low
 - settling in three state nodes (n0, n32 and VOUT), each following dv/dt = SR tanh(error / (SR tau)) with its own slew rate and time constant for each edge
 
-Only continuous-time forms are used (ddt and tanh). The model has no enable, so it stands for the DAC once READY is high.
+Only continuous-time forms are used (ddt and tanh). The model has no enable, so it stands for the DAC once READY is high. Its track input is tied to DVDD in the transfer and tone decks. The step decks drive it with the sequencer's strobe only when spice/dac_core.spice instantiates the deglitch cell (korladder.model.hold_placed), and hold_tau is then 8 ns, an estimate of about 4 kOhm of fine tree into the 2 pF hold capacitor; otherwise it is 0.1 ns and the switch is transparent.
 
 ## Parameters
 
@@ -24,6 +25,8 @@ Only continuous-time forms are used (ddt and tanh). The model has no enable, so 
 tau is the 16 mV step's settling time to 0.5 mV over ln(16 / 0.5). The slew rate of each edge is the one with which the model's equation settles the block's own full step in the time the block took. The 20 to 80 % rates are printed beside them. Neither comes from the whole circuit's step, which the model is compared with ([the settling note](model-settling.md) says why the 20 to 80 % rates are not used).
 
 The bench then runs the model's full-scale step, benches/settle.sp on the transistors at the same corner, a 10.01 kHz tone (41 cycles in 4096 update periods at 1 MS/s, sampled at the end of each period) and a DC sweep of every code. It prints model.settle_error_pct, the worse edge's difference in settling time over the transistors' own.
+
+It also compares four small steps on which nothing was fitted, 511 to 512 and back (mid-scale) and 31 to 32 and back (a coarse boundary), at 1 MS/s with the sequencer's track strobe: benches/model_steps.sp on the model and benches/model_steps_transistors.sp on the whole circuit at the same corner. Each is timed from the edge that samples its code to 0.5 LSB, as the settle bench is. It prints each step's time on both and small_step_error_pct, the worst difference over the transistors' time. No row judges it.
 
 ## Results
 
@@ -41,7 +44,22 @@ The bench then runs the model's full-scale step, benches/settle.sp on the transi
 | Offsets, even / odd / output (mV) | -0.18 / -0.18 / -0.73 | -0.12 / -0.12 / -0.49 | -0.35 / -0.35 / -1.42 |
 | model.sfdr_db, nominal (stretch 60) | 79.1 | 79.9 | 78.9 |
 
-The nominal SFDR is set by the 10-bit code itself. Under mismatch it falls (`make model_records`, runs/model.txt).
+The SFDR is that of the nominal model, with no mismatch, and is set by the 10-bit code itself. Under mismatch it falls (`make model_records`, runs/model.txt).
+
+## Small steps
+
+`signoff sim signoff/korladder.toml model --corner tt` on this netlist (fine_core extracted, the deglitch cell not placed):
+
+| Step (ns from the sampling edge) | Model | Transistors |
+|---|---|---|
+| 511 to 512 | 64 | 251 |
+| 512 to 511 | 121 | 267 |
+| 31 to 32 | 64 | 145 |
+| 32 to 31 | 121 | 151 |
+| small_step_error_pct | | 74.5 |
+| model_settle, full scale, worse edge (%) | | 3.10 |
+
+The model misses the small steps by up to 75 %. The transistors' time is set by the kicks of the code change on fine_out (the review's 48 LSB at 511 to 512), which the model does not contain, so the model is good for the full-scale step only. Once the deglitch cell is placed the kicks land behind the open switch, the step decks drive the model's track input, and the comparison should be run again.
 
 ## Records
 
