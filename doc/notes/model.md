@@ -48,21 +48,24 @@ The SFDR is that of the nominal model, with no mismatch, and is set by the 10-bi
 
 ## Small steps
 
-`signoff sim signoff/korladder.toml model --corner tt` on this netlist (fine_core extracted, the deglitch cell not placed):
+`signoff sim signoff/korladder.toml model --corner C` on this netlist (fine_core extracted, the deglitch cell not placed). The ss_cold run had not finished when this note was written.
 
-| Step (ns from the sampling edge) | Model | Transistors |
+| Step (ns from the sampling edge), model / transistors | tt | ff_hot |
 |---|---|---|
-| 511 to 512 | 64 | 251 |
-| 512 to 511 | 121 | 267 |
-| 31 to 32 | 64 | 145 |
-| 32 to 31 | 121 | 151 |
-| small_step_error_pct | | 74.5 |
-| model_settle, full scale, worse edge (%) | | 3.10 |
+| 511 to 512 | 64 / 251 | 55 / 265 |
+| 512 to 511 | 121 / 267 | 120 / 266 |
+| 31 to 32 | 64 / 145 | 64 / 136 |
+| 32 to 31 | 121 / 151 | 109 / 138 |
+| small_step_error_pct | 74.5 | 79.2 |
+| model_settle, full scale, worse edge (%) | 3.10 | 3.86 |
+| Model bench run time (s) | 606 | 476 |
 
-The model misses the small steps by up to 75 %. The transistors' time is set by the kicks of the code change on fine_out (the review's 48 LSB at 511 to 512), which the model does not contain, so the model is good for the full-scale step only. Once the deglitch cell is placed the kicks land behind the open switch, the step decks drive the model's track input, and the comparison should be run again.
+The model misses the small steps by up to 79 %. The transistors' time is set by the kicks of the code change on fine_out (the review's 48 LSB at 511 to 512), which the model does not contain, so the model is good for the full-scale step only. Once the deglitch cell is placed the kicks land behind the open switch, the step decks drive the model's track input, and the comparison should be run again.
 
 ## Records
 
 `make model_records` runs the model's block runs at tt once nominally and with 30 fixed-seed mismatch samples (runs/blocks.toml, bench model_blocks), takes the relative sigma of a coarse unit and the offset sigma of each buffer from them, and draws 1000 model samples (korladder/distribution.py, seed DISTRIBUTION_SEED). Each is swept over every code for its INL and DNL, the first 20 also get the 10 kHz tone, and the nominal model gets tones at 10.01 kHz and 499.8 kHz. The record is runs/model.txt, each draw's worst INL and DNL are in runs/model_draws.csv, and doc/model_spectrum.png and doc/model_inl.png are drawn from them.
 
 `make model_fault` runs the model bench at tt on a copy of the tree with the coarse-string fault applied (runs/model_fault.txt).
+
+The small-step deck on the transistors roughly doubles the model bench's run time (tt: about 280 s of the 606 s; at ss_cold the full-scale and small-step transistor decks took 8 and more than 9 minutes, two runs sharing the machine).
