@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it
 (findings R1 to R9), and a second reading of the plan and specification added
 S1 to S4. A review of the first cut, with a few single-corner runs of its
-own, added C1 to C11. Each finding below was worked into the design; the last
-column names the bench or test of this project that covers it. Figures come
+own, added C1 to C11. A review of the signed-off design added D1 to D15, and
+a reading of the revised plan E1 to E5; rows that the next round of margin
+work (current, wake-up, power-down, supply rejection, a compact core) takes
+say so. Each other finding below was worked into the design; the last column
+names the bench or test of this project that covers it. Figures come
 from ``signoff sim`` on the schematic unless a row says otherwise; rows C1 on
 were run with fine_core extracted from its drawn layout where the bench
 instantiates it.
@@ -263,9 +266,151 @@ instantiates it.
        overshoots 17 LSB (2.3 nV*s); the shifters' true and complement edges
        are 2.1 ns apart.
      - serious
-     - Open. The sequencer drives a track strobe and loads the code one edge
-       after the switch opens; the hold cell (spice/deglitch.spice) is built
-       but not placed, since placed it missed pd_output (1.18 mV) and the
-       glitch rows at ff_hot (50.5 LSB). Matched shifter edges not built.
-     - ``glitch`` (own rows glitch_peak and glitch_area, pending);
-       ``deglitch_hold``; the sequencer testbench's switch monitor.
+     - Level shifters take both outputs from one latch node with a deskew
+       pair (skew within 0.15 ns, doc/notes/level_shifter-skew.md). A
+       deglitch hold (1 um gate, half-size dummies, 2 pF cap_cmim) is
+       placed in front of the output buffer, opened by the sequencer's
+       trackb on the sampling edge and closed four edges after the code
+       loads. trackb is active high, so a shifter cleared by the DVDD
+       monitor leaves the switch closed and no edge reaches VOUT in
+       power-down. The output buffer's tail went from 35 to 25 uA, because
+       the step that the closing hold delivers overshot 48.6 LSB at ff_hot
+       (doc/notes/buffer_output-overshoot.md).
+     - ``glitch`` (own rows glitch_peak and glitch_area) at every corner;
+       ``deglitch_hold``; ``buffer_output_slew`` (overshoot); the
+       sequencer testbench's switch monitor.
+   * - D2
+     - AVDD rising over 100 us with EN high at ff_hot: READY 6.05 us before
+       VOUT settles; the bias_ok threshold spreads from 2.09 to 2.79 V.
+     - serious
+     - AVDD_DETECTOR_FIX
+     - AVDD_DETECTOR_COVER
+   * - D3
+     - fine_core as drawn: followers sense their output at the far end of
+       the trunk that carries 80 uA; n0 and n32 sit 4.4 mV low in an RC
+       extraction.
+     - serious
+     - SENSE_FIX
+     - SENSE_COVER
+   * - D4
+     - README credits the drawn pair's 32-device split for the INL fall
+       from 1.15 to 0.61 LSB.
+     - moderate
+     - README now says that the INL is set by the buffers' offset sigma
+       (0.20 to 0.21 mV) and that the 1000 model draws put the median at
+       0.29 LSB and p99 at 0.90 LSB, so both figures are draws of one
+       distribution.
+     - ``make model_records`` (runs/model.txt).
+   * - D5
+     - The linearity bench's instance Xcore collides with dac_core's own
+       fine_core instance, so the bias nodeset went to a non-existent node.
+     - moderate
+     - NODESET_FIX
+     - ``linearity`` run logs.
+   * - D6
+     - Linearity drives the trees from behavioural sources; stability drives
+       gates with no source impedance.
+     - moderate
+     - D6_FIX
+     - ``linearity``, ``stability`` at every corner.
+   * - D7
+     - SFDR is the nominal model only; model_settle is checked only on the
+       fitted full-scale step.
+     - moderate
+     - D7_FIX
+     - ``model`` at every corner.
+   * - D8
+     - Wake at ss_cold 2.65 us, 1.8 us of it the fixed buffer window while
+       each buffer's pb node is slewed by 4.1 uA.
+     - minor
+     - No fix in this round; the margin work takes it. The new AVDD
+       detector moved bias_ok later, so wake now reads WAKE_FIGURES.
+     - ``top`` (wake) at every corner.
+   * - D9
+     - Active current 545 uA at tt; bias copies run at VDS 2.2 V against
+       0.67 V on their diode.
+     - minor
+     - No fix in this round; the margin work takes it. The output buffer's
+       tail cut (D1) saves 8 uA and the new detector adds about 13 uA:
+       ACTIVE_FIGURE.
+     - ``top`` (active_current).
+   * - D10
+     - Power-down 152 nA at ff_hot from tree PMOS wells and pair
+       junctions; the coarse string draws 128 uA from the references in
+       power-down.
+     - minor
+     - No fix in this round; the margin work takes it. The matched
+       shifters leak 1.87 nA each with DVDD absent (0.64 nA before), so
+       power-down reads PD_FIGURE.
+     - ``powerdown`` at ff_hot.
+   * - D11
+     - Interstage cascode bias vcn from a long diode that does not track
+       the load stack.
+     - minor
+     - No fix in this round; the margin work takes it (a replica of the
+       load stack).
+     - ``buffer_interstage_dc`` (A0) at every corner and crossing.
+   * - D12
+     - Nominal INL 0.27 LSB at sf_hot against 0.02 to 0.04 LSB cold; cause
+       not confirmed.
+     - minor
+     - No fix in this round; the margin work records the leakage path.
+     - ``make crossings`` (linearity at sf_hot).
+   * - D13
+     - fine_core: channel tracks in alphabetical order, 0.3 um rails with
+       single vias, no guard rings, 39 % of the box empty.
+     - minor
+     - D13_FIX
+     - signoff/fine_core.toml (DRC, LVS, core_settle).
+   * - D14
+     - The pending row for the output buffer's offset said "near" the 5 mV
+       aim while its own figures give 5.8 and 6.4 mV.
+     - minor
+     - The row now states the miss with both figures.
+     - signoff/pending.
+   * - D15
+     - The interstage buffer's rising full step dips by about 370 mV after
+       it first arrives; two notes disagree on it.
+     - moderate
+     - No fix in this round; the margin work redesigns the rising
+       response and makes the notes agree.
+     - ``buffer_interstage_slew`` at every corner.
+   * - E1
+     - A lower interstage offset from more load area brings the mirror pole
+       near 1 MHz and slow settling.
+     - serious
+     - No offset target in this round; the margin work keeps the offset
+       from growing with its current cut and prints the mirror pole.
+     - ``buffer_interstage_dc`` with mismatch samples.
+   * - E2
+     - REFTOP after AVDD is the ordinary power-up order; a REFTOP-present
+       tap alone lets READY through with VOUT 100 LSB low.
+     - moderate
+     - E2_FIX
+     - E2_COVER
+   * - E3
+     - The name hold is the DVDD monitor's clear; a thirteenth shifter on it
+       would clear every code bit at the first code change. The code
+       register loaded on every edge with code_hold low.
+     - moderate
+     - The switch's signal is trackb (sequencer) and track/trackb (AVDD
+       side); the thirteenth shifter is cleared by hold like the others,
+       which leaves the switch closed. The code register loads only one
+       edge after the switch opens once READY is high.
+     - The sequencer testbench's switch monitor (load edge, hold length,
+       code change during wake, EN low and DVDD loss during a hold);
+       ``glitch``.
+   * - E4
+     - A REFBOT switch in the string's leg only makes segment 0 wider by
+       the switch's drop.
+     - moderate
+     - No switch in this round; the margin work adds the reference release
+       with t0 as its own net.
+     - Taken by the margin work.
+   * - E5
+     - A smaller tail-mirror gate alone brings wake to no less than about
+       2.1 us at ss_cold.
+     - moderate
+     - No fix in this round; the margin work charges pb in the bias window
+       or with a bias boost.
+     - Taken by the margin work.
