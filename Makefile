@@ -95,10 +95,11 @@ CROSSING_BENCHES := buffer_interstage_dc,buffer_output_dc,bias_detector,bias_sta
 crossings: build
 	$(RECORD) runs/blocks.toml runs/crossings.txt --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) --samples 0
 
-# The whole circuit on a 100 us AVDD ramp with EN high and the references
-# applied before AVDD
+# The whole circuit with EN high on a 100 us AVDD ramp (references applied
+# before AVDD), through an AVDD sag, and with REFTOP arriving late, then the
+# lowest AVDD at which it holds code 1023. Two runs at a time, longest first.
 avdd_ramp: build
-	$(RECORD) runs/blocks.toml runs/avdd_ramp.txt --benches ramp --corners $(CORNERS)
+	$(RECORD) runs/blocks.toml runs/avdd_ramp.txt --benches ramp,ramp_sag,ramp_reftop,avdd_holdout --corners $(CORNERS) --jobs 2
 
 # Datasheet curves in doc/, their runs in runs/curves.txt
 curves: build

@@ -3,7 +3,9 @@ bias_ok thresholds of the bias block, AVDD ramped slowly up and down
 * 0.21 mV/us, where the comparator lags by under a millivolt (5 mV at 1 mV/us).
 * A DC sweep does not get past the comparator's snap at every corner. Then,
 * with AVDD at its corner value, REFTOP ramps from 0.8 to 1.424 V in 1 ms,
-* far slower than the slew check sees. EN is tied to AVDD.
+* far slower than the slew check sees. EN follows AVDD through 1 kOhm until
+* 17.7 ms, then falls, and the power-down current is averaged over the last
+* 100 us.
 * Second-order gear stalled at the comparator's snap at eight of thirteen
 * corners: the step grows to 4 us between snaps and falls to picoseconds at
 * each. Backward Euler (maxord=1) passes every corner and moves no threshold
@@ -14,15 +16,19 @@ Vdvdd dvdd 0 {dvdd}
 Vreftop reftop_source 0 pwl(0 1.424 16.6m 1.424 16.601m 0.8 16.7m 0.8 17.7m 1.424)
 Rreftop reftop_source reftop 20
 Creftop reftop 0 10p
-Xbias avdd 0 reftop ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
+Ven en_source 0 pwl(0 1.5 10m 3.6 10.1m 3.6 16.29m 2.3 16.4m 2.3 16.5m {vdd} 17.7m {vdd} 17.701m 0)
+Venb enb_source 0 pwl(0 0 17.7m 0 17.701m {vdd})
+Ren en_source en 1k
+Renb enb_source enb 1k
+Xbias en enb reftop ib_even ib_odd ib_out bias_ok dvdd avdd 0 bias
 XLeven ib_even ib_even avdd avdd sg13_hv_pmos w=28u l=4u ng=2
 XLodd ib_odd ib_odd avdd avdd sg13_hv_pmos w=28u l=4u ng=2
 XLout ib_out ib_out avdd avdd sg13_hv_pmos w=28u l=4u ng=2
 
 .options method=gear maxord=1 reltol=1e-4
 .control
-save v(avdd) v(reftop) v(xbias.al) v(xbias.rl) v(xbias.ok_a) i(vavdd)
-tran 1u 17.7m 0 4u
+save v(avdd) v(reftop) v(xbias.al) v(xbias.rl) v(xbias.ok_a) v(xbias.v36) i(vavdd)
+tran 1u 17.9m 0 4u
 
 * AVDD UP AND DOWN
 let al_share = v(xbias.al) / v(avdd)
@@ -48,6 +54,13 @@ meas tran reftop_present_v find v(reftop) at=t_present
 meas tran avdd_now find v(avdd) at=t_present
 let reftop_present_ratio = reftop_present_v / avdd_now
 
+* POWER-DOWN
+* The divider current is its top node over the nominal 1.3 MOhm.
+meas tran ipd avg i(vavdd) from=17.8m to=17.9m
+meas tran v36_pd avg v(xbias.v36) from=17.8m to=17.9m
+let pd_na = -ipd * 1e9
+let divider_pd_na = v36_pd / 1.3e6 * 1e9
+
 echo "avdd_rise_v = $&avdd_rise_v"
 echo "avdd_fall_v = $&avdd_fall_v"
 echo "hysteresis_mv = $&hysteresis_mv"
@@ -57,5 +70,7 @@ echo "reftop_present_v = $&reftop_present_v"
 echo "reftop_present_ratio = $&reftop_present_ratio"
 echo "bias_ok_extra_rise_us = $&bias_ok_extra_rise_us"
 echo "iavdd_3v6_ua = $&iavdd_ua"
+echo "pd_na = $&pd_na"
+echo "divider_pd_na = $&divider_pd_na"
 .endc
 .end

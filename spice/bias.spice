@@ -55,8 +55,8 @@ XMB1 good pg avdd avdd sg13_hv_pmos w=28.8u l=2u ng=3 ; 6 uA from the core
 * SUPPLY DIVIDER
 * The top unit is shorted while AVDD reads good, which moves the AVDD tap to
 * 19/35 and the falling threshold down by 2.8 %.
-XMV1 v36 enb avdd avdd sg13_hv_pmos w=8u l=1u ; switch, L = 1 um for its leakage in power-down
-XMH v36 al v35 avdd sg13_hv_pmos w=4u l=0.5u ; hysteresis
+XMV1 v36 enb avdd avdd sg13_hv_pmos w=4u l=1u ; switch, 0.19 nA with XMH in power-down at ff_hot, drop under 0.4 %
+XMH v36 al v35 v36 sg13_hv_pmos w=4u l=0.5u ; hysteresis, own well on v36 so its junctions do not leak into the divider
 XRV36 v36 v35 vss rppd w=0.5u l=70u ; 36 units of 36 kOhm, 1.3 MOhm
 XRV35 v35 v34 vss rppd w=0.5u l=70u
 XRV34 v34 v33 vss rppd w=0.5u l=70u
@@ -106,9 +106,9 @@ XMC7 ct ng vss vss sg13_hv_nmos w=4.8u l=2u ; 1 uA tail, a fifth of XMN1
 
 * REFTOP CHECK
 * q2 rises once REFTOP exceeds 13/36 of AVDD, and rl falls.
-XMQ1 q1 reftop qt vss sg13_hv_nmos w=4u l=4u
-XMQ2 q2 v13 qt vss sg13_hv_nmos w=4u l=4u
-XMQ3 q1 q1 avdd avdd sg13_hv_pmos w=1.2u l=10u
+XMQ1 q1 reftop qt vss sg13_hv_nmos w=4.8u l=4u ; gm/ID 18 at 0.25 uA, 1.6 mV sigma is ample for a presence check
+XMQ2 q2 v13 qt vss sg13_hv_nmos w=4.8u l=4u
+XMQ3 q1 q1 avdd avdd sg13_hv_pmos w=1.2u l=10u ; gm/ID 5
 XMQ4 q2 q1 avdd avdd sg13_hv_pmos w=1.2u l=10u
 XMQ5 rl q2 avdd avdd sg13_hv_pmos w=1.2u l=10u
 XMQ6 rl ng vss vss sg13_hv_nmos w=1.2u l=2u ; 0.25 uA
