@@ -27,7 +27,17 @@ Attempt 1 was seen in the startup bench. The others were swept at nine corners (
 
 Attempt 3 has almost no temperature coefficient (2.93 V at ff both cold and hot), but the process spread of three MOS drops (0.25 V) and the core current's dependence on the rppd corner (0.15 V) remain. No attempt fits the 0.4 V window, so the detector keeps the first cut's topology with the trip copy at 1.56 uA. That meets the 3.0 V side with margin (2.79 V static, about 2.88 V on the 10 us ramp of the startup bench at ss, bcs rppd, -40 C) and the slow ramp at tt and ss_cold, and leaves the fast, hot corners short.
 
+## Divider and comparator
+The detector was then replaced by the one the status above pointed to: 19/36 of AVDD from a switched rppd divider compared with REFTOP by an NMOS pair biased from the core, with a REFTOP-present check and the current-good and kick inputs kept ([the detector note](bias-detector.md)). Its threshold rests on a resistor ratio and REFTOP, and on no MOS drop. The same bench, on the thirteen corners (`make bias` and the bias_detector lines of runs/crossings.txt), gives:
+
+| Detector | Lowest | Highest | Spread |
+|---|---|---|---|
+| 7. divider 19/36 against REFTOP, rising | 2.7060 (sf_cold) | 2.7096 (fs_hot) | 3.6 mV |
+| 7. the same, falling | 2.6309 (sf_cold) | 2.6363 (fs_hot) | 5.4 mV |
+
+The nominal runs hold no mismatch, which the plan puts at about 6 mV at 3 sigma referred to AVDD.
+
 ## Status
-The slow-ramp case at ff_hot (and the ff, wcs rppd crossing) stays open in signoff/pending with its figures from runs/avdd_ramp.txt. A detector whose threshold does not rest on MOS drops, for example a divided AVDD compared with a reference from the core, is the next step.
+The rising threshold sits 0.29 V below 3.0 V at every corner and crossing. The falling one sits 0.27 V above the lowest AVDD at which the whole circuit still holds code 1023 at the locked corners, which is 2.30 to 2.35 V (runs/avdd_ramp.txt, [the sag and ramp note](bias-detector-sag.md)). The spread is closed, but the slow ramp at ff_hot still fails, now because READY rises at AVDD 0.85 V, below the range in which the comparator works.
 
 As built: [bias](bias.md).

@@ -1,36 +1,57 @@
 # bias_ok detector
 
-The detector compares I_d = (AVDD - VSG - 2 VGS)/Rd, from a leg of one PMOS diode, 289 kOhm of rppd and two NMOS diodes, against two copies of the core current. Node trip falls once I_d exceeds 1.56 uA (0.3 times the core current), which sets the AVDD threshold. Node good stays high while a 6 uA copy exceeds I_d, so bias_ok also needs the core current near its final value. The PTAT term of the core (I*R) rises with temperature while the diode drops fall, and the threshold ends up higher at ss_cold, where the buffers need more headroom.
+bias_ok rises only when four conditions hold at once: AVDD is above a threshold set by REFTOP, REFTOP itself is present and no longer rising, the core current is near its final value, and the start-up kick has been released. The sequencer counts the wake-up only while bias_ok is high, so a fall of any condition drops READY and restarts the count.
 
-## Glitches on enable and on the supply ramp
-In the first cut trip was preset low. On enable the core overshoots to three times its final current, good rose before trip was pulled up, and bias_ok pulsed high for about 10 ns at tt. On the 10 us AVDD ramp bias_ok rose at AVDD = 1.17 V, when no node in the detector was driven. We preset trip high in power-down and added the start-up kick node as a fourth input of the NOR, so bias_ok stays low until the core has left the zero state. Neither glitch is seen now in the startup testbench at tt, ss_cold or ff_hot.
+## Supply divider and comparator
 
-## Current check failing at high AVDD
-With the two NMOS diodes in the leg, I_d grows by more than 2 times from the threshold to 3.6 V. At a ratio of 2 between the good and trip copies, bias_ok fell again near 3.5 V and the NOR inputs sat mid-rail (up to 147 uA at ss_cold in the slow ramp). The good copy is now 3 times the trip copy.
+A string of 36 rppd units (0.5 x 70 um, about 36 kOhm each, 1.3 MOhm in all) runs from AVDD through the switch XMV1 to VSS. Its tap v19 gives k*AVDD with k = 19/36, and the comparator XMC1 to XMC7 trips where k*AVDD equals REFTOP, so the rising threshold is REFTOP*36/19 = 2.698 V for REFTOP at 1.424 V. The pair is NMOS (15 / 6 um, gm/ID 18 at 0.5 uA a side) because both inputs sit near 1.42 V. Its 1 uA tail XMC7 is a fifth of the core diode XMN1, so the comparator needs no bias of its own. The PMOS mirror load runs at gm/ID 5 (2.5 / 10 um), which keeps its share of the offset at a quarter of the pair's gm. The output node al is pulled up by XMC5 and down by a 0.25 uA copy XMC6, and falls once k*AVDD exceeds REFTOP. At low AVDD this output reads a good supply, which lets READY rise at 0.85 V on the slow ramp at ff_hot ([the sag and ramp note](bias-detector-sag.md)).
 
-## Thresholds
-Slow ramp 0 to 3.6 V and back over 210 us, scratch testbench, schematic:
+While al is low, XMH shorts the top unit, the tap becomes 19/35 and the falling threshold is REFTOP*35/19 = 2.623 V. This gives about 75 mV of hysteresis. XMH sits in a well of its own tied to v36, so that its junctions do not leak into the divider in power-down.
 
-| Corner | Rising (V) | Falling (V) |
-|---|---|---|
-| tt | 2.65 | 2.53 |
-| ss_cold | 2.86 | 2.76 |
-| ff_hot | 2.40 | 2.26 |
+The threshold follows REFTOP, so a REFTOP error moves it in proportion (1 % of REFTOP is 27 mV). The switch drop (about 0.2 %) and the comparator's systematic offset put the measured thresholds 8 to 12 mV above the ideal ratio.
 
-On the 10 us ramp of the startup testbench bias_ok rises at 2.73 V (tt), 2.94 V (ss_cold) and 2.48 V (ff_hot), because the trip node slews slowly with a small overdrive. The ss_cold margin to its 3.0 V supply is only 60 mV on that ramp.
+## REFTOP checks
 
-## Threshold too close to 3.0 V
-With slow transistors, bcs rppd and -40 C (3.0 V) bias_ok rose only at the end of the 10 us ramp (3.0 V), and EN to bias_ok took 532 ns in the startup testbench. The trip copy was 2 uA, which put 0.58 V across Rd on top of the three diode drops.
+The tap v13 (13/36 of AVDD, 13/35 while AVDD reads good) is compared with REFTOP by a second, smaller pair (XMQ1 to XMQ7, 4.8 / 4 um at 0.25 uA). Its output rl stays high, and holds bias_ok low, until REFTOP exceeds that tap. At 3.6 V this asks for 1.337 V, 94 % of the nominal REFTOP.
 
-A first try cut Rd to 182 kOhm. That lowered the threshold, but it also raised I_d at full supply above the 6 uA good copy, so bias_ok fell again once the buffers drew current and the sequencer restarted its count. We kept Rd and cut the trip copy XMA1 to 1.56 uA instead, which moves only the trip point. The good copy (XMB1) keeps its 6 uA. A cut to 1.25 uA lowered the threshold further, but then READY came before VOUT on the slow AVDD ramp at tt (see the spread note).
+A REFTOP that is still rising passes the static check several microseconds before it ends. The slew check therefore couples REFTOP through 36 kOhm and a 1 pF cap_cmim into the diode XMM1, which XMM5 keeps at 21 nA. A REFTOP slope above about 20 mV/us pushes more than 42 nA into the mirror XMM2 against XMM3, pulls mv down, and XMM4 holds rl high. The 36 kOhm keeps the code-change kicks on REFTOP out of the check.
 
-| Corner | bias_ok on the 10 us ramp | EN to bias_ok |
-|---|---|---|
-| tt | 2.58 V | 264 ns |
-| ss_cold | 2.82 V | 372 ns |
-| ss, bcs rppd, -40 C, 3.0 V | 2.87 V | 376 ns |
-| ff_hot | 2.28 V | 238 ns |
+## Decision and power-down
 
-These come from `signoff sim` of startup (signoff/korladder.toml) and bias_startup (runs/blocks.toml) on the schematic. The static thresholds (bias_detector) are recorded in runs/bias.txt at the locked corners and in runs/crossings.txt at the crossings, and the whole circuit on the slow AVDD ramp is run by `make avdd_ramp`; [the spread note](bias-detector-spread.md) compares the two. The slow-ramp table above is from the first cut and was not run again.
+A five-input NOR (XMG1 to XMG10) of al, rl, goodb, enb and kick gives ok_a, which XML1 to XML4 bring to DVDD as bias_ok. In power-down XMV1 opens the divider, the tails lose their gate drive with ng, and XMD5 to XMD9 preset al and rl high (low supply, no REFTOP) and mv high, so bias_ok starts low on every enable until the comparators have settled.
+
+## Results
+
+Thresholds from `make bias` (runs/bias.txt) and the bias_detector lines of runs/crossings.txt, schematic, no mismatch. AVDD ramps at 0.21 mV/us, and REFTOP ramps from 0.8 V to 1.424 V in 1 ms for the present check. The current is that of the whole bench (bias block with three bias loads) at AVDD 3.6 V, active and in power-down.
+
+| Corner | Rising (V) | Falling (V) | REFTOP present / AVDD | Active (uA) | Power-down (nA) |
+|---|---|---|---|---|---|
+| tt | 2.7074 | 2.6331 | 0.3712 | 43.9 | 0.86 |
+| ss_cold | 2.7066 | 2.6320 | 0.3713 | 34.3 | 0.76 |
+| ff_hot | 2.7091 | 2.6356 | 0.3709 | 59.5 | 6.04 |
+| ss_3v6_cold | 2.7066 | 2.6320 | 0.3713 | 34.3 | 0.87 |
+| ss_3v0_hot | 2.7094 | 2.6358 | 0.3709 | 45.6 | 1.79 |
+| ff_3v0_hot | 2.7091 | 2.6356 | 0.3708 | 59.5 | 5.08 |
+| ff_3v6_cold | 2.7061 | 2.6315 | 0.3713 | 67.1 | 0.33 |
+| sf_cold | 2.7060 | 2.6309 | 0.3714 | 39.4 | 0.74 |
+| sf_hot | 2.7087 | 2.6347 | 0.3710 | 51.9 | 2.68 |
+| fs_cold | 2.7065 | 2.6322 | 0.3712 | 39.6 | 0.23 |
+| fs_hot | 2.7096 | 2.6363 | 0.3707 | 51.7 | 3.05 |
+| ss_bcs_cold | 2.7077 | 2.6343 | 0.3708 | 43.1 | 0.71 |
+| ff_wcs_hot | 2.7078 | 2.6330 | 0.3714 | 47.5 | 6.11 |
+
+Over the three corners and ten crossings the rising threshold spans 2.7060 to 2.7096 V and the falling one 2.6309 to 2.6363 V. The previous detector spanned 2.09 to 2.79 V ([threshold spread](bias-detector-spread.md)). The nominal runs contain no offset. From the sizing plan the pair's threshold sigma is 0.74 mV a device and the load's adds about a quarter of that, so about 1.1 mV at the input and 2 mV at AVDD (6 mV at 3 sigma). The divider ratio adds about 0.04 %. No mismatch run of the detector was made.
+
+The present ratio reads 13/35, because the present check is taken with AVDD up and XMH closed.
+
+In the power-down column, all but a fraction of a nanoampere at ff_hot is the core, its output mirrors and the current check. The divider and the three comparators, metered apart, take under 1 nA ([leakage note](bias-detector-leakage.md)).
+
+## Hold-out supply and the whole circuit
+
+The lowest AVDD at which the whole circuit still holds code 1023 within 0.5 LSB, and the wake-up cases with EN high (100 us AVDD ramp, supply sag, late REFTOP), are recorded by `make avdd_ramp` in runs/avdd_ramp.txt. They are discussed in [the sag and ramp note](bias-detector-sag.md). The falling threshold (2.63 V) sits about 0.27 V above the hold-out supply at every locked corner. READY follows VOUT on the ramp at tt and ss_cold, in the sag and with a late REFTOP at all three corners, but on the ramp at ff_hot it rises at AVDD 0.85 V, where the comparator cannot work. That case is open.
+
+## Timing
+
+On enable the comparators settle after the core has started, and bias_ok now follows EN by 563 ns at tt (264 ns with the previous detector). On the 10 us AVDD ramp of the start-up bench bias_ok rises at 2.91 V. Both are covered in [the speed note](bias-detector-speed.md).
 
 As built: [bias](bias.md).
