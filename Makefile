@@ -70,7 +70,7 @@ clean:
 BLOCKS := buffer_interstage buffer_output bias level_shifter dvdd_monitor deglitch sequencer_smoke
 buffer_interstage_BENCHES := buffer_interstage_op,buffer_interstage_dc,buffer_interstage_ac,buffer_interstage_slew,buffer_interstage_pd
 buffer_output_BENCHES := buffer_output_dc,buffer_output_ac,buffer_output_slew,buffer_output_pd
-bias_BENCHES := bias_detector,bias_startup
+bias_BENCHES := bias_detector,bias_ramp,bias_startup
 level_shifter_BENCHES := level_shifter_switch,level_shifter_clear
 dvdd_monitor_BENCHES := dvdd_monitor_trip,dvdd_monitor_supply
 deglitch_BENCHES := deglitch_hold
@@ -90,7 +90,7 @@ $(BLOCKS): build
 # Each block's shortest bench at the corners of runs/blocks.toml that the
 # locked corners do not reach; linearity covers the strings and trees.
 CROSSINGS := ss_3v6_cold,ss_3v0_hot,ff_3v0_hot,ff_3v6_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs_cold,ff_wcs_hot
-CROSSING_BENCHES := buffer_interstage_dc,buffer_output_dc,bias_detector,bias_startup,level_shifter_switch,dvdd_monitor_trip,stability,linearity
+CROSSING_BENCHES := buffer_interstage_dc,buffer_output_dc,bias_detector,bias_ramp,bias_startup,level_shifter_switch,dvdd_monitor_trip,stability,linearity
 
 crossings: build
 	$(RECORD) runs/blocks.toml runs/crossings.txt --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) --samples 0

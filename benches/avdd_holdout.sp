@@ -4,7 +4,8 @@ korladder whole circuit at code 1023 on a slow AVDD ramp down
 .include $ROOT/spice/korladder.spice
 
 * The enables and code come from DVDD through 1 kOhm, with no sequencer, so the
-* buffers stay on after bias_ok falls and the run finds the lowest AVDD at
+* buffers stay on after bias_ok falls, trackb low keeps the deglitch switch
+* closed, and the run finds the lowest AVDD at
 * which the DAC itself still holds code 1023. The code is 0 until 2 us, as the
 * sequencer's register is in reset; with 1023 on the shifters during the
 * supply ramp the run stopped at ss_cold with a timestep too small at REFTOP. The circuit wakes at its corner
@@ -27,11 +28,11 @@ Vbuf_en buf_en_source 0 pwl(0 0 3u 0 3.001u {dvdd})
 Rbias_en bias_en_source bias_en 1k
 Rbuf_en buf_en_source buf_en 1k
 Vcode code_source 0 pwl(0 0 2u 0 2.001u {dvdd})
-Rtrack dvdd track 1k
+Rtrackb trackb 0 1k
 Rcode code_source code 1k
 
 * DAC
-Xdac code code code code code code code code code code bias_en buf_en track bias_ok dvdd_ok reftop refbot vout avdd dvdd 0 korladder
+Xdac code code code code code code code code code code bias_en buf_en trackb bias_ok dvdd_ok reftop refbot vout avdd dvdd 0 korladder
 Cload vout 0 2p
 Cbias_ok bias_ok 0 5f
 Cdvdd_ok dvdd_ok 0 5f

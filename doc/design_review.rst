@@ -75,7 +75,8 @@ instantiates it.
        long before VOUT settles.
      - serious
      - bias_ok from the bias block (core current above half, AVDD above a
-       detector at 2.48 to 2.94 V on a 10 us ramp), down-shifted to DVDD; the
+       detector at 2.89 to 2.94 V on a 10 us ramp over the corners and
+       crossings), down-shifted to DVDD; the
        sequencer waits for it and drops READY and the buffers when it falls.
      - ``startup`` (bias_ok_ns, bias_ok_avdd_v); ``top``; sequencer
        testbench cases with late and falling bias_ok.
@@ -117,9 +118,9 @@ instantiates it.
        supply and below 3.0 V at every corner.
      - ``startup`` (bias_ok_avdd_v); ``make ramp`` (benches/ramp.sp): at tt
        READY rose at AVDD 2.73 V, 384 ns after VOUT settled. On the
-       100 us ramp (``make avdd_ramp``, runs/avdd_ramp.txt) READY follows
-       VOUT at tt and ss_cold but leads it by 6050 ns at ff_hot, which
-       stays open (see C6; signoff/pending).
+       100 us ramp (``make avdd_ramp``, runs/avdd_ramp.txt) READY rises at
+       AVDD 2.82 to 2.83 V, 196 ns or more after VOUT settled, at tt,
+       ss_cold and ff_hot (see D2).
    * - S3
      - DVDD ramping with EN low: a stale enable latch turns the buffers on
        and lifts VOUT.
@@ -208,8 +209,7 @@ instantiates it.
        (ss_cold), 2.87 V (ss, bcs rppd, -40 C) and 2.28 V (ff_hot); EN to
        bias_ok is 238 to 376 ns. The threshold spreads 2.09 to 2.79 V
        static over the crossings, too wide to also hold READY back on a
-       slow AVDD ramp at ff_hot, which stays open (the bias note on the
-       detector's threshold spread; signoff/pending).
+       slow AVDD ramp at ff_hot; the divider detector of D2 replaced it.
      - ``startup`` (bias_ok_avdd_v, bias_ok_ns); ``bias_detector`` and
        ``bias_startup`` in ``make crossings``; whole circuit on the AVDD
        ramp in ``make avdd_ramp``.
@@ -283,15 +283,38 @@ instantiates it.
      - AVDD rising over 100 us with EN high at ff_hot: READY 6.05 us before
        VOUT settles; the bias_ok threshold spreads from 2.09 to 2.79 V.
      - serious
-     - AVDD_DETECTOR_FIX
-     - AVDD_DETECTOR_COVER
+     - The detector compares 19/36 of AVDD from a switched rppd divider
+       with REFTOP (75 mV of hysteresis from a shorted top unit): rising
+       2.706 to 2.710 V and falling 2.631 to 2.636 V over the three corners
+       and ten crossings. Below about 1 V its output read a good supply
+       just after the core started, at every corner (bias_ok at AVDD 0.70
+       to 0.93 V on the bias block alone); a low-supply guard (XMK1 to
+       XMK4) now holds bias_ok low until AVDD is 1.33 to 1.68 V, and
+       bias_ok first rises at 2.748 to 2.760 V on the 100 us ramp. On the
+       whole circuit READY rises at AVDD 2.824, 2.816 and 2.832 V, 389,
+       196 and 497 ns after VOUT settled, at tt, ss_cold and ff_hot.
+     - ``bias_detector`` and ``bias_ramp`` (``make bias``, ``make
+       crossings``); ``ramp``, ``ramp_sag``, ``ramp_reftop`` and
+       ``avdd_holdout`` at tt, ss_cold and ff_hot (``make avdd_ramp``,
+       runs/avdd_ramp.txt).
    * - D3
      - fine_core as drawn: followers sense their output at the far end of
        the trunk that carries 80 uA; n0 and n32 sit 4.4 mV low in an RC
        extraction.
      - serious
-     - SENSE_FIX
-     - SENSE_COVER
+     - Each follower's feedback gates take their own wire (inn) from the
+       top of the string's end bar, where no current flows; the output
+       stage's feed lands at its bottom, and XM9 and XM5 are strapped on
+       2 um Metal5 next to each other, so the 80 uA stays off the trunk.
+       With wire resistances n0 and n32 sit 0.229, 0.154 and 0.429 mV from
+       their inputs at tt, ss_cold and ff_hot, 0.04 to 0.08 mV more than
+       with capacitance only; the rest is the follower's own offset (0.347
+       mV at ff_hot on the schematic). The 0.3 mV aim is missed at ff_hot
+       and stays open (signoff/pending, core_sense:ff_hot).
+     - ``core_sense`` and ``linearity`` in runs/fine_core_rc.toml
+       (fine_core extracted with its wire resistances), recorded in
+       runs/linearity_rc.txt; boundary DNL within 0.002 LSB of the
+       capacitance-only sweep at every corner.
    * - D4
      - README credits the drawn pair's 32-device split for the INL fall
        from 1.15 to 0.61 LSB.
@@ -305,13 +328,22 @@ instantiates it.
      - The linearity bench's instance Xcore collides with dac_core's own
        fine_core instance, so the bias nodeset went to a non-existent node.
      - moderate
-     - NODESET_FIX
+     - The bench's instance is Xdac, so its nodesets name xdac.xbias.ng,
+       xdac.xbias.rs, xdac.n0 and xdac.n32; no warning in the run logs at
+       tt, ss_cold and ff_hot, and the same INL (0.050, 0.026 and 0.247
+       LSB).
      - ``linearity`` run logs.
    * - D6
      - Linearity drives the trees from behavioural sources; stability drives
        gates with no source impedance.
      - moderate
-     - D6_FIX
+     - The stability bench drives every gate through 1 kOhm: phase
+       margins (even, odd, output) 91.9, 91.9, 77.5 deg at tt and 84.9,
+       84.9, 73.6 deg at ff_hot. A linearity sweep through the macro's
+       own level shifters and DVDD monitor found no operating point at tt
+       and stopped at code 384 at ff_hot, so linearity still drives the
+       trees through 100 Ohm from AVDD-level sources; that stays open
+       (signoff/pending, linearity_shifters).
      - ``linearity``, ``stability`` at every corner.
    * - D7
      - SFDR is the nominal model only; model_settle is checked only on the
@@ -360,7 +392,12 @@ instantiates it.
      - fine_core: channel tracks in alphabetical order, 0.3 um rails with
        single vias, no guard rings, 39 % of the box empty.
      - minor
-     - D13_FIX
+     - The pair channel now reads avdd, n1, inp, inn, dm, tail, so inp
+       and inn lie side by side with each drain beside its own gate; the
+       output stage is strapped on 2 um Metal5 with doubled vias (see D3).
+       The other channels stay alphabetical, the rails keep single vias,
+       there are no guard rings and the box is 141,216 um2; the compact
+       core of the margin work takes them.
      - signoff/fine_core.toml (DRC, LVS, core_settle).
    * - D14
      - The pending row for the output buffer's offset said "near" the 5 mV
@@ -386,8 +423,14 @@ instantiates it.
      - REFTOP after AVDD is the ordinary power-up order; a REFTOP-present
        tap alone lets READY through with VOUT 100 LSB low.
      - moderate
-     - E2_FIX
-     - E2_COVER
+     - bias_ok waits for a REFTOP check (REFTOP above 13/35 of AVDD) and a
+       slew check that holds it low while REFTOP still rises faster than
+       about 20 mV/us. With REFTOP rising over 20 us after AVDD, bias_ok
+       rises at REFTOP 1.4212 to 1.4217 V, 2.2 to 4.1 us after the ramp
+       ends, and READY follows VOUT by 531, 296 and 681 ns at tt, ss_cold
+       and ff_hot.
+     - ``ramp_reftop`` at tt, ss_cold and ff_hot (``make avdd_ramp``,
+       runs/avdd_ramp.txt); ``bias_detector`` (reftop_present_ratio).
    * - E3
      - The name hold is the DVDD monitor's clear; a thirteenth shifter on it
        would clear every code bit at the first code change. The code

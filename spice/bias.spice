@@ -128,6 +128,16 @@ XMM5 mo pg avdd avdd sg13_hv_pmos w=0.5u l=10u ; 21 nA, a 240th of XMP1
 XMM3 mv pg avdd avdd sg13_hv_pmos w=1u l=10u ; 42 nA, twice XMM5
 XMM4 rl mv avdd avdd sg13_hv_pmos w=1u l=0.5u
 
+* LOW-SUPPLY GUARD
+* Below about 1 V the comparators' long PMOS loads cannot outrun their NMOS
+* sinks once the core runs, so al reads a good supply. XMK1 is a weaker copy
+* of that race: it lifts hg over XMK2's sink only once AVDD is well above the
+* window, and lowb holds bias_ok low until then.
+XMK1 hg vss avdd avdd sg13_hv_pmos w=0.5u l=20u ; needs about 1 V overdrive at 0.25 uA
+XMK2 hg ng vss vss sg13_hv_nmos w=1.2u l=2u ; 0.25 uA, a copy of XMC6
+XMK3 lowb hg avdd avdd sg13_hv_pmos w=1u l=0.5u
+XMK4 lowb hg vss vss sg13_hv_nmos w=0.5u l=0.5u
+
 * DECISION
 * The kick input holds bias_ok low until the core has left the zero state, even at low AVDD.
 XMI1 goodb good avdd avdd sg13_hv_pmos w=1u l=0.5u
@@ -136,12 +146,14 @@ XMG1 g1 al avdd avdd sg13_hv_pmos w=2u l=0.5u
 XMG2 g2 rl g1 avdd sg13_hv_pmos w=2u l=0.5u
 XMG3 g3 goodb g2 avdd sg13_hv_pmos w=2u l=0.5u
 XMG4 g4 enb g3 avdd sg13_hv_pmos w=2u l=0.5u
-XMG5 ok_a kick g4 avdd sg13_hv_pmos w=2u l=0.5u
+XMG5 g5 kick g4 avdd sg13_hv_pmos w=2u l=0.5u
+XMG11 ok_a lowb g5 avdd sg13_hv_pmos w=2u l=0.5u
 XMG6 ok_a al vss vss sg13_hv_nmos w=0.5u l=0.5u
 XMG7 ok_a rl vss vss sg13_hv_nmos w=0.5u l=0.5u
 XMG8 ok_a goodb vss vss sg13_hv_nmos w=0.5u l=0.5u
 XMG9 ok_a enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 XMG10 ok_a kick vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMG12 ok_a lowb vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * DVDD OUTPUT
 XML1 okb_d ok_a dvdd dvdd sg13_hv_pmos w=2u l=0.5u ; hv gate takes the AVDD swing

@@ -203,7 +203,7 @@ The drawn fine core, 539.9 x 261.6 um, from `make picture`.
 
 model/korladder.va is a Verilog-A model of the awake DAC for system
 simulation, compiled with OpenVAF (`make model`) and loaded in ngspice with
-`pre_osdi`. Its ports are the ten code bits d0 to d9 (DVDD levels) and VOUT.
+`pre_osdi`. Its ports are the ten code bits d0 to d9 (DVDD levels), track and VOUT. track high lets the output buffer's input follow the fine tree; track low holds it, as the deglitch hold does while trackb is high, so a system simulation drives track with the complement of the sequencer's trackb, or ties it high.
 Its parameters are the 33 coarse taps, each buffer's offset at 0.400 and
 1.424 V, and each buffer's slew rate and time constant for both edges. The
 model bench writes them for its corner into model.card in its run folder, and
@@ -294,6 +294,35 @@ When DVDD collapses with AVDD up, the monitor raises hold again within 0.47 to
 0.78 us of the start of a 1 us fall (`make dvdd_monitor`, runs/dvdd_monitor.txt,
 schematic).
 
+### AVDD ramps and sags
+
+bias_ok, and with it READY, waits until AVDD is above the supply detector's
+rising threshold (2.706 to 2.710 V over the three corners and ten crossings,
+`make bias` and `make crossings`), REFTOP is present and no longer rising,
+and the bias current is near its final value. A low-supply guard holds
+bias_ok low below AVDD 1.3 to 1.7 V, where the detector's comparators have no
+headroom. The figures below are from `make avdd_ramp` (runs/avdd_ramp.txt,
+whole circuit with its sequencer, fine_core extracted) at tt, ss_cold and
+ff_hot.
+
+| Case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| EN high, AVDD 0 to supply in 100 us: AVDD at READY (V) | 2.824 | 2.816 | 2.832 |
+| Same: READY after VOUT within 0.5 LSB (ns) | 389 | 196 | 497 |
+| AVDD sag to 2.2 V at 0.11 V/us: AVDD where READY falls (V) | 2.544 | 2.558 | 2.539 |
+| Same: largest VOUT error while READY is high (mV) | 1.05 | 1.02 | 1.16 |
+| Same: READY after VOUT on the return (ns) | 381 | 202 | 460 |
+| REFTOP rising over 20 us after AVDD: READY after VOUT (ns) | 531 | 296 | 681 |
+| Lowest AVDD holding code 1023 within 0.5 LSB (V) | 2.220 | 2.249 | 2.233 |
+
+bias_ok falls at 2.63 V, 0.37 V or more above the lowest AVDD at which the
+DAC still holds code 1023, and READY and buf_en fall with it; the wake-up
+restarts when AVDD returns. While AVDD moves, VOUT moves with it: at
+0.11 V/us the error reached 1.16 mV (1.1 LSB) with READY still high. The
+error scales with the slope, so READY vouches for 0.5 LSB only while AVDD
+moves slower than about 0.05 V/us, a bound scaled from the sag run rather
+than one of its own.
+
 ## What the figures do not cover
 
 - Noise. ngspice has no periodic noise analysis and its devices are silent in
@@ -321,13 +350,6 @@ schematic).
 
 These stand on the project's pending list and a user must design around them.
 
-- Slow AVDD ramp at ff_hot. With EN high during a 100 us AVDD ramp, READY
-  rose 6050 ns before VOUT had settled at ff_hot (READY at AVDD 2.28 V, VOUT
-  settled at 2.50 V), while at tt and ss_cold READY came 283 and 221 ns after
-  it (`make avdd_ramp`, runs/avdd_ramp.txt, fine_core extracted). The bias_ok
-  detector's threshold spreads from 2.09 to 2.79 V over the corner crossings
-  (bias_ok detector: threshold spread against the slow AVDD ramp, Attempts).
-  To avoid this, assert EN only once AVDD is within its operating range.
 - DVDD monitor trip. The monitor releases hold at DVDD 0.703 V at tt,
   0.789 V at ss_cold and 0.574 V at ff_hot (`make dvdd_monitor`,
   runs/dvdd_monitor.txt, schematic), and at 0.545 V at ff, 3.0 V, 125 C

@@ -38,6 +38,6 @@ The detector was then replaced by the one the status above pointed to: 19/36 of 
 The nominal runs hold no mismatch, which the plan puts at about 6 mV at 3 sigma referred to AVDD.
 
 ## Status
-The rising threshold sits 0.29 V below 3.0 V at every corner and crossing. The falling one sits 0.27 V above the lowest AVDD at which the whole circuit still holds code 1023 at the locked corners, which is 2.30 to 2.35 V (runs/avdd_ramp.txt, [the sag and ramp note](bias-detector-sag.md)). The spread is closed, but the slow ramp at ff_hot still fails, now because READY rises at AVDD 0.85 V, below the range in which the comparator works.
+The rising threshold sits 0.29 V below 3.0 V at every corner and crossing. The falling one sits 0.37 V or more above the lowest AVDD at which the whole circuit still holds code 1023 at the locked corners, which is 2.22 to 2.25 V (runs/avdd_ramp.txt, [the sag and ramp note](bias-detector-sag.md)). The spread is closed. The slow ramp at ff_hot then failed because bias_ok rose at AVDD 0.70 V, below the range in which the comparator works; the low-supply guard closed that case, and READY now rises at 2.82 to 2.83 V on the ramp at the three corners ([the sag and ramp note](bias-detector-sag.md)).
 
 As built: [bias](bias.md).

@@ -4,7 +4,7 @@ bias_ok rises only when four conditions hold at once: AVDD is above a threshold 
 
 ## Supply divider and comparator
 
-A string of 36 rppd units (0.5 x 70 um, about 36 kOhm each, 1.3 MOhm in all) runs from AVDD through the switch XMV1 to VSS. Its tap v19 gives k*AVDD with k = 19/36, and the comparator XMC1 to XMC7 trips where k*AVDD equals REFTOP, so the rising threshold is REFTOP*36/19 = 2.698 V for REFTOP at 1.424 V. The pair is NMOS (15 / 6 um, gm/ID 18 at 0.5 uA a side) because both inputs sit near 1.42 V. Its 1 uA tail XMC7 is a fifth of the core diode XMN1, so the comparator needs no bias of its own. The PMOS mirror load runs at gm/ID 5 (2.5 / 10 um), which keeps its share of the offset at a quarter of the pair's gm. The output node al is pulled up by XMC5 and down by a 0.25 uA copy XMC6, and falls once k*AVDD exceeds REFTOP. At low AVDD this output reads a good supply, which lets READY rise at 0.85 V on the slow ramp at ff_hot ([the sag and ramp note](bias-detector-sag.md)).
+A string of 36 rppd units (0.5 x 70 um, about 36 kOhm each, 1.3 MOhm in all) runs from AVDD through the switch XMV1 to VSS. Its tap v19 gives k*AVDD with k = 19/36, and the comparator XMC1 to XMC7 trips where k*AVDD equals REFTOP, so the rising threshold is REFTOP*36/19 = 2.698 V for REFTOP at 1.424 V. The pair is NMOS (15 / 6 um, gm/ID 18 at 0.5 uA a side) because both inputs sit near 1.42 V. Its 1 uA tail XMC7 is a fifth of the core diode XMN1, so the comparator needs no bias of its own. The PMOS mirror load runs at gm/ID 5 (2.5 / 10 um), which keeps its share of the offset at a quarter of the pair's gm. The output node al is pulled up by XMC5 and down by a 0.25 uA copy XMC6, and falls once k*AVDD exceeds REFTOP. Just after the core starts, below about 1 V, XMC5 cannot outrun XMC6 and this output reads a good supply; the low-supply guard holds bias_ok low through that window ([the sag and ramp note](bias-detector-sag.md)).
 
 While al is low, XMH shorts the top unit, the tap becomes 19/35 and the falling threshold is REFTOP*35/19 = 2.623 V. This gives about 75 mV of hysteresis. XMH sits in a well of its own tied to v36, so that its junctions do not leak into the divider in power-down.
 
@@ -18,7 +18,7 @@ A REFTOP that is still rising passes the static check several microseconds befor
 
 ## Decision and power-down
 
-A five-input NOR (XMG1 to XMG10) of al, rl, goodb, enb and kick gives ok_a, which XML1 to XML4 bring to DVDD as bias_ok. In power-down XMV1 opens the divider, the tails lose their gate drive with ng, and XMD5 to XMD9 preset al and rl high (low supply, no REFTOP) and mv high, so bias_ok starts low on every enable until the comparators have settled.
+A six-input NOR (XMG1 to XMG12) of al, rl, goodb, enb, kick and the low-supply guard's lowb gives ok_a, which XML1 to XML4 bring to DVDD as bias_ok. In power-down XMV1 opens the divider, the tails lose their gate drive with ng, and XMD5 to XMD9 preset al and rl high (low supply, no REFTOP) and mv high, so bias_ok starts low on every enable until the comparators have settled.
 
 ## Results
 
@@ -48,7 +48,7 @@ In the power-down column, all but a fraction of a nanoampere at ff_hot is the co
 
 ## Hold-out supply and the whole circuit
 
-The lowest AVDD at which the whole circuit still holds code 1023 within 0.5 LSB, and the wake-up cases with EN high (100 us AVDD ramp, supply sag, late REFTOP), are recorded by `make avdd_ramp` in runs/avdd_ramp.txt. They are discussed in [the sag and ramp note](bias-detector-sag.md). The falling threshold (2.63 V) sits about 0.27 V above the hold-out supply at every locked corner. READY follows VOUT on the ramp at tt and ss_cold, in the sag and with a late REFTOP at all three corners, but on the ramp at ff_hot it rises at AVDD 0.85 V, where the comparator cannot work. That case is open.
+The lowest AVDD at which the whole circuit still holds code 1023 within 0.5 LSB, and the wake-up cases with EN high (100 us AVDD ramp, supply sag, late REFTOP), are recorded by `make avdd_ramp` in runs/avdd_ramp.txt. They are discussed in [the sag and ramp note](bias-detector-sag.md). The falling threshold (2.63 V) sits 0.37 to 0.40 V above the hold-out supply (2.22 to 2.25 V) at every locked corner. With the low-supply guard READY follows VOUT on the 100 us ramp, in the sag and with a late REFTOP at all three corners; on the ramp it rises at AVDD 2.82 to 2.83 V.
 
 ## Timing
 

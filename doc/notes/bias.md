@@ -8,7 +8,7 @@ A weak pull-up chain (XMS1 to XMS5, 50 um of channel in five segments) charges t
 
 The current check runs a current I_d through the switch XMR1, the PMOS diode XMR2, 289 kOhm of rppd and the two NMOS diodes XMR6 and XMR3. XMR5 copies I_d into node good, where it is compared with XMB1 (6 uA from the core), so good stays high only while the core current is near its final value.
 
-The supply detector compares 19/36 of AVDD, from a switched 36-unit rppd divider, with REFTOP, and a second comparator checks that REFTOP is present and no longer rising ([the detector note](bias-detector.md)). A five-input NOR of al (AVDD low), rl (REFTOP absent), goodb, enb and kick (XMG1 to XMG10) gives ok_a, and XML1 to XML4 bring it to DVDD as bias_ok. The kick input keeps bias_ok low until the core has left the zero state, even at low AVDD.
+The supply detector compares 19/36 of AVDD, from a switched 36-unit rppd divider, with REFTOP, and a second comparator checks that REFTOP is present and no longer rising ([the detector note](bias-detector.md)). A six-input NOR of al (AVDD low), rl (REFTOP absent), goodb, enb, kick and lowb (XMG1 to XMG12) gives ok_a, and XML1 to XML4 bring it to DVDD as bias_ok. The kick input keeps bias_ok low until the core has left the zero state. lowb comes from the low-supply guard XMK1 to XMK4: a 0.5 / 20 um PMOS with its gate at vss lifts hg over a 0.25 uA copy of the comparator's sink only once AVDD is about 1.4 to 1.7 V, so lowb holds bias_ok low through the window below about 1 V where the comparators' long PMOS loads cannot outrun their sinks and al reads a good supply ([the sag and ramp note](bias-detector-sag.md)).
 
 ## Devices
 
@@ -45,29 +45,34 @@ Plan W is printed by `python3 -m korladder.sizing sizing/bias.toml` from the gm/
 | XMM5, XMM3 | hv PMOS | 0.5 and 1 / 10 | | 21 nA and 42 nA from the core |
 | XMM4 | hv PMOS | 1 / 0.5 | | holds rl high while REFTOP rises |
 | XMD1 to XMD9 | hv MOS | 1 / 0.5 | | power-down holds and presets |
-| XMI1, XMI2, XMG1 to XMG10 | hv MOS | 0.5 to 2 / 0.5 | | inverter on good and the five-input NOR |
+| XMK1 | hv PMOS | 0.5 / 20 | | low-supply guard, lifts hg only with about 1 V of overdrive at 0.25 uA |
+| XMK2 | hv NMOS | 1.2 / 2 | | 0.25 uA sink from ng, a copy of XMC6; off in power-down |
+| XMK3, XMK4 | hv MOS | 1 and 0.5 / 0.5 | | inverter from hg to lowb |
+| XMI1, XMI2, XMG1 to XMG12 | hv MOS | 0.5 to 2 / 0.5 | | inverter on good and the six-input NOR |
 | XML1, XML2 | hv MOS | 2 and 0.5 / 0.5 | | first DVDD inverter, hv gate for the AVDD swing |
 | XML3, XML4 | lv MOS | 1 and 0.5 / 0.13 | | bias_ok driver |
 
 
 ## Results
 
-All figures come from `make bias`, recorded in runs/bias.txt, on the schematic. The bias_startup bench (benches/startup.sp) runs one bias block with its three buffers as load, the enable shifters, the DVDD monitor and the sequencer. AVDD ramps from 0 over 10 us with EN high, then EN falls at 20 us and rises again at 30.03 us.
+All figures come from `make bias`, recorded in runs/bias.txt, on the schematic with the low-supply guard. The bias_ramp bench (benches/bias_ramp.sp) is the bias block alone with REFTOP at 1.424 V from the start, AVDD from 0 to the corner supply in 100 us and EN following AVDD. The bias_startup bench (benches/startup.sp) runs one bias block with its three buffers as load, the enable shifters, the DVDD monitor and the sequencer. AVDD ramps from 0 over 10 us with EN high, then EN falls at 20 us and rises again at 30.03 us.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Start-up to 2 % of the final current, worse case (start_ns) | 382 | 397 | 371 |
+| Start-up to 2 % of the final current, worse case (start_ns) | 383 | 398 | 372 |
 | After the supply ramp (ramp_ns) | 0 | 0 | 0 |
-| After enable (enable_ns) | 382 | 397 | 371 |
+| After enable (enable_ns) | 383 | 398 | 372 |
 | Core resistor voltage at the end (mV) | 62.5 | 50.6 | 82.4 |
 | AVDD at which bias_ok rises on the 10 us ramp (V) | 2.91 | 2.91 | 2.91 |
 | AVDD at which bias_ok rises, static (bias_detector, V) | 2.707 | 2.707 | 2.709 |
-| EN to bias_ok (ns) | 563 | 623 | 572 |
-| EN to buf_en (ns) | 1049 | 1099 | 1049 |
-| Core back within 2 % after buf_en (ns) | 107 | 119 | 99 |
+| AVDD at which bias_ok first rises on the 100 us ramp, bias block alone (bias_ramp, V) | 2.753 | 2.752 | 2.755 |
+| AVDD at which the low-supply guard releases on that ramp (bias_ramp, V) | 1.466 | 1.384 | 1.652 |
+| EN to bias_ok (ns) | 564 | 624 | 574 |
+| EN to buf_en (ns) | 1049 | 1100 | 1049 |
+| Core back within 2 % after buf_en (ns) | 107 | 120 | 100 |
 | Even / odd buffer supply within 2 % after buf_en (ns) | 1297 / 1294 | 1603 / 1593 | 1076 / 1075 |
-| Output buffer supply within 2 % after buf_en (ns) | 468 | 703 | 726 |
-| AVDD current with EN low, whole bench (nA) | 5.3 | 4.1 | 96.1 |
+| Output buffer supply within 2 % after buf_en (ns) | 145 | 695 | 726 |
+| AVDD current with EN low, whole bench (nA) | 5.2 | 4.1 | 95.7 |
 
 The last row is the AVDD current of everything in the bench, averaged from 25 to 30 us, not of the bias block alone. The buffers take their bias from this block in every other block bench, and the current it delivers there is listed in [Interstage buffer as built](buffer_interstage.md).
 
