@@ -28,8 +28,9 @@ CINJ inj inn 1
 VINJ inj 0 dc 0 ac 1
 
 * Newton loses the bias core at fs, -40 C unless it starts near the
-* running state.
-.nodeset v(xbias.ng)=0.67 v(xbias.rs)=0.052
+* running state, and the bias block's low-supply guard at ff, 3.6 V, -40 C
+* unless hg starts at AVDD and lowb at 0, where the running block holds them.
+.nodeset v(xbias.ng)=0.67 v(xbias.rs)=0.052 v(xbias.hg)={vdd} v(xbias.lowb)=0
 
 .control
 op

@@ -19,6 +19,10 @@ LBRK out inn 1e9
 CINJ inj inn 1
 VINJ inj 0 dc 0 ac 1
 
+* Newton loses the bias block's low-supply guard at ff, 3.6 V, -40 C unless hg
+* starts at AVDD and lowb at 0, where the running block holds them.
+.nodeset v(xbias.hg)={vdd} v(xbias.lowb)=0
+
 .control
 op
 let offset = (v(out) - v(inp))*1e3

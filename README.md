@@ -176,32 +176,50 @@ specification's ranges (runs/blocks.toml): ss at 3.6 V and -40 C, ss at
 3.0 V and 125 C, ff at 3.0 V and 125 C, ff at 3.6 V and -40 C, sf and fs at
 3.0 V at both ends of temperature (DVDD 1.08 V), ss with bcs passives at
 -40 C and ff with wcs passives at 125 C. The blocks are schematics, and
-fine_core is extracted in the linearity sweep. All 80 runs completed; the
-worst figures, from runs/crossings.txt, are:
+fine_core is extracted in the linearity sweep. All 90 runs completed, the
+two DC buffer runs at ff_3v6_cold on a second run with the start described
+below; the worst figures, from runs/crossings.txt, are:
 
 | Figure | Limit or aim | Worst | At |
 |---|---|---|---|
 | Interstage A0 at 0.400 V (dB) | 80 | 80.98 | ff_3v0_hot |
 | Interstage A0 at 1.424 V (dB) | 80 | 88.19 | ff_wcs_hot |
-| Output buffer A0 at 0.400 V (dB) |  | 82.7 | ff_3v0_hot |
-| bias_ok threshold, static, highest (V) | below 3.0 | 2.791 | ss_bcs_cold |
-| bias_ok threshold, static, lowest (V) |  | 2.092 | ff_wcs_hot |
-| Bias start-up (ns) | 500 | 450.9 | ss_3v0_hot |
-| bias_ok on the 10 us ramp (V) | below 3.0 | 2.874 | ss_bcs_cold |
-| Level shifter delay, rise (ns) | 20 | 14.31 | ss_3v0_hot |
+| Output buffer A0 at 0.400 V (dB) |  | 83.85 | ff_3v0_hot |
+| bias_ok threshold, rising, highest (V) | below 3.0 | 2.7095 | fs_hot |
+| bias_ok threshold, rising, lowest (V) |  | 2.7059 | sf_cold |
+| bias_ok threshold, falling, lowest (V) |  | 2.6309 | sf_cold |
+| bias_ok on the 100 us ramp, bias block alone, lowest (V) | above the falling threshold | 2.7477 | ss_bcs_cold |
+| Low-supply guard release on that ramp, highest (V) | below the falling threshold | 1.681 | fs_hot |
+| Bias start-up (ns) | 500 | 462.8 | ss_3v0_hot |
+| bias_ok on the 10 us ramp (V) | below 3.0 | 2.942 | ff_wcs_hot |
+| Level shifter delay, rise (ns) | 20 | 12.78 | ss_3v0_hot |
+| Level shifter skew, true against complement (ns) |  | 0.212 | fs_cold |
 | DVDD monitor release of hold, lowest (V) | 0.6 (plan) | 0.5455 | ff_3v0_hot |
-| Phase margin, interstage (deg) | 55 | 85.65 | ff_3v0_hot |
-| Phase margin, output (deg) | 55 | 72.25 | ss_bcs_cold |
-| End-point INL, nominal (LSB) | 1.5 | 0.2732 | sf_hot |
-| DNL, nominal (LSB) | 0.5 | 0.01148 | ff_wcs_hot |
-| Smallest step (LSB) | > 0 | 0.9911 | ff_wcs_hot |
+| Phase margin, interstage (deg) | 55 | 85.64 | ff_3v0_hot |
+| Phase margin, output (deg) | 55 | 73.85 | ss_bcs_cold |
+| End-point INL, nominal (LSB) | 1.5 | 0.1813 | sf_hot |
+| DNL, nominal (LSB) | 0.5 | 0.01094 | ff_wcs_hot |
+| Smallest step (LSB) | > 0 | 0.9907 | ff_wcs_hot |
 
-Two limits are missed outside the locked corners, and both stand in
+One limit is missed outside the locked corners, and it stands in
 signoff/pending: the DVDD monitor releases hold below the plan's 0.6 V at fast
-and hot corners (0.574 V at ff_hot, a figure of the first cut too), and on the
-100 us AVDD ramp (`make avdd_ramp`, runs/avdd_ramp.txt) READY rises before
-VOUT has settled at ff_hot, because the bias_ok threshold spreads from 2.09 to
-2.79 V over the crossings ([the detector note](doc/notes/bias-detector-spread.md)).
+and hot corners (0.574 V at ff_hot, a figure of the first cut too). The two
+DC buffer benches start the bias block's low-supply guard at its running
+state, without which they found no operating point at ff_3v6_cold ([the sag
+and ramp note](doc/notes/bias-detector-sag.md)).
+
+### Supply ramps
+
+`make avdd_ramp` (runs/avdd_ramp.txt) runs the whole circuit with its
+sequencer and the extracted core at tt, ss_cold and ff_hot: EN high on a
+100 us AVDD ramp with the references up first, a sag to 2.2 V and back, and
+REFTOP arriving 2 us after AVDD. READY rises after VOUT has settled in every
+case: on the ramp at AVDD 2.816 to 2.832 V and 196 to 497 ns after VOUT, on
+the sag's return 202 to 460 ns after it, and with the late REFTOP 296 to
+681 ns after it. The DAC holds code 1023 within 0.5 LSB down to AVDD 2.220 to
+2.249 V, and bias_ok falls at 2.62 V, 0.37 V or more above that. The detector
+read a good supply below about 1 V at every corner until a low-supply guard
+was added ([the sag and ramp note](doc/notes/bias-detector-sag.md)).
 
 ### Planted faults
 
