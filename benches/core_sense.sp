@@ -66,7 +66,7 @@ Cload vout 0 2p
 Cbias_ok bias_ok 0 5f
 
 .options reltol=1e-6 vntol=1e-8 abstol=1e-13
-.nodeset v(xdac.xbias.ng)=0.67 v(xdac.xbias.rs)=0.052 v(xdac.n0)=0.402 v(xdac.n32)=0.434 v(vout)=0.402
+.nodeset v(xdac.xbias.ng)=0.67 v(xdac.xbias.rs)=0.052 v(xdac.xbias.hg)={vdd} v(xdac.xbias.lowb)=0 v(xdac.n0)=0.402 v(xdac.n32)=0.434 v(vout)=0.402
 
 * Codes in even and odd coarse segments at both ends and mid-scale; the
 * string current between n0 and n32 changes sign from one to the next.

@@ -74,8 +74,9 @@ Cbias_ok bias_ok 0 5f
 .options reltol=1e-6 vntol=1e-8 abstol=1e-13
 
 * Newton finds no operating point at fs, -40 C with the extracted core
-* unless the bias core and the followers start near their code-0 solution.
-.nodeset v(xdac.xbias.ng)=0.67 v(xdac.xbias.rs)=0.052 v(xdac.n0)=0.402 v(xdac.n32)=0.434 v(vout)=0.402
+* unless the bias core and the followers start near their code-0 solution,
+* nor in some mismatch samples unless the bias guard starts where it runs.
+.nodeset v(xdac.xbias.ng)=0.67 v(xdac.xbias.rs)=0.052 v(xdac.xbias.hg)={vdd} v(xdac.xbias.lowb)=0 v(xdac.n0)=0.402 v(xdac.n32)=0.434 v(vout)=0.402
 
 .control
 save v(vout)

@@ -44,7 +44,7 @@ Cload vout 0 2p
 Cbias_ok bias_ok 0 5f
 Cdvdd_ok dvdd_ok 0 5f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 save v(vout)
 tran 1n 10u 0 2n

@@ -124,9 +124,9 @@ Vloop_even fb_even n0 dc 0 ac 0
 Vloop_odd fb_odd n32 dc 0 ac 0
 Vloop_out fb_out vout dc 0 ac 0
 
-* Newton loses the bias core at fs, -40 C unless it starts near the
-* running state.
-.nodeset v(xbias.ng)=0.67 v(xbias.rs)=0.052
+* Newton loses the bias core at fs, -40 C and the bias guard at ff, 3.6 V,
+* -40 C unless they start near the running state.
+.nodeset v(xbias.ng)=0.67 v(xbias.rs)=0.052 v(xbias.hg)={vdd} v(xbias.lowb)=0
 
 .control
 let pm_even_deg = 360

@@ -10,6 +10,7 @@ nominal model, with no mismatch.
 """
 
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -381,6 +382,12 @@ def main(argv=None):
     except KeyError as missing:
         print(f"model: {missing.args[0]} is not set; run this through signoff", file=sys.stderr)
         return 1
+    # The transistor decks take nothing from the block runs, so they run
+    # beside them; they set the bench's time at ss_cold.
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=2)
+    transistor_runs = None if args.blocks_only else (
+        pool.submit(transistor_step, run, header, netlist),
+        pool.submit(transistor_small_steps, run, header, netlist))
     try:
         params, measured = parameters(*block_runs(run, header, netlist))
         params["hold_tau"] = HOLD_TAU
@@ -392,14 +399,16 @@ def main(argv=None):
             raise ModelError(f"{OSDI} is not built (make model)")
 
         model = model_step(params, run)
-        transistors = transistor_step(run, header, netlist)
         model_small = model_small_steps(params, run)
-        transistors_small = transistor_small_steps(run, header, netlist)
         tone, _ = model_tone(params, run)
         static = linearity_figures(dc_transfer(params, run))
+        transistors = transistor_runs[0].result()
+        transistors_small = transistor_runs[1].result()
     except (ModelError, WaveformError, SweepError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        pool.shutdown(wait=True)
 
     print_figures({
         "model_rise_ns": model["settle_rise_ns"],

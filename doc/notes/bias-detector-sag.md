@@ -56,7 +56,7 @@ We did not keep it: the comparator keeps its c2 output, and the fix below leaves
 ## Fix: a low-supply guard
 A sixth NOR input, lowb, holds bias_ok low until AVDD is well above the window. XMK1 (hv PMOS 0.5 / 20 um, gate at vss) pulls hg up against XMK2, a 0.25 uA copy of XMC6 from ng. XMK1 is a weaker copy of the race that XMC5 loses at low AVDD: it needs about 1 V of overdrive to carry 0.25 uA, so hg rises, and the inverter XMK3/XMK4 drops lowb, only once AVDD is about 1.3 to 1.7 V, far below the falling threshold (2.63 V) and far above the window. In power-down ng is at vss, XMK2 is off and the guard draws nothing; active it adds 0.25 uA.
 
-The guard's node hg cost the operating point of the two DC block benches that bias their buffer from this block (buffer_interstage_dc and buffer_output_dc) at ff, 3.6 V, -40 C: gmin and source stepping and the transient operating point all failed. Both benches now start hg at AVDD and lowb at 0, where the running block holds them (`.nodeset`), and then give the figures they gave before the guard (A0 at 0.400 V 89.1 and 87.5 dB there). A user's own DC analysis of the block may need the same start.
+The guard's node hg cost the operating point of the two DC block benches that bias their buffer from this block (buffer_interstage_dc and buffer_output_dc) at ff, 3.6 V, -40 C: gmin and source stepping and the transient operating point all failed. The linearity sweep lost its operating point the same way in one of the 20 mismatch samples at tt (sample 15) in the CI run of commit 4e4da18. Every bench that starts from a DC operating point with the bias block in it (buffer_interstage_dc, buffer_output_dc, linearity, core_sense and stability) now starts hg at AVDD and lowb at 0, where the running block holds them (`.nodeset`). The DC benches then give the figures they gave before the guard (A0 at 0.400 V 89.1 and 87.5 dB at ff, 3.6 V, -40 C), and sample 15 converges and sweeps all 1024 codes in 33 s. A user's own DC analysis of the block may need the same start.
 
 ## Result
 `make bias` (runs/bias.txt) and the bias benches of `make crossings` (runs/crossings.txt), schematic:
