@@ -349,14 +349,23 @@ instantiates it.
      - SFDR is the nominal model only; model_settle is checked only on the
        fitted full-scale step.
      - moderate
-     - D7_FIX
+     - The SFDR row and the README name it as the nominal model's; the
+       1000 model draws give the spread (lowest of 20 mismatch draws
+       75.0 dB, runs/model.txt). The model now has the deglitch hold's
+       switch (a track input), and its bench also compares four small
+       steps on which nothing was fitted (511 to 512 and 31 to 32, both
+       ways) with the whole circuit at the same corner: the worst step
+       differs by 6.8, 4.1 and 6.2 % at tt, ss_cold and ff_hot, and the
+       full-scale step by 2.1, 1.8 and 8.7 % (CI run of 7ecb573). No row
+       judges the small steps.
      - ``model`` at every corner.
    * - D8
      - Wake at ss_cold 2.65 us, 1.8 us of it the fixed buffer window while
        each buffer's pb node is slewed by 4.1 uA.
      - minor
      - No fix in this round; the margin work takes it. The new AVDD
-       detector moved bias_ok later, so wake now reads WAKE_FIGURES.
+       detector moved bias_ok later, so wake now reads 2.85, 2.90 and 2.85 us at tt, ss_cold and ff_hot
+       (CI run of 7ecb573).
      - ``top`` (wake) at every corner.
    * - D9
      - Active current 545 uA at tt; bias copies run at VDS 2.2 V against
@@ -364,7 +373,7 @@ instantiates it.
      - minor
      - No fix in this round; the margin work takes it. The output buffer's
        tail cut (D1) saves 8 uA and the new detector adds about 13 uA:
-       ACTIVE_FIGURE.
+       547.6 uA at tt (CI run of 7ecb573).
      - ``top`` (active_current).
    * - D10
      - Power-down 152 nA at ff_hot from tree PMOS wells and pair
@@ -373,7 +382,7 @@ instantiates it.
      - minor
      - No fix in this round; the margin work takes it. The matched
        shifters leak 1.87 nA each with DVDD absent (0.64 nA before), so
-       power-down reads PD_FIGURE.
+       power-down reads 170.1 nA at ff_hot (CI run of 7ecb573).
      - ``powerdown`` at ff_hot.
    * - D11
      - Interstage cascode bias vcn from a long diode that does not track

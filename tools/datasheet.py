@@ -15,6 +15,12 @@ LIMITS = {
     "fine_core": ROOT / "signoff/fine_core.limits.toml",
 }
 
+# The project's own rows sit in the configuration beside the locked ones.
+CONFIGS = {
+    "korladder": ROOT / "signoff/korladder.toml",
+    "fine_core": ROOT / "signoff/fine_core.toml",
+}
+
 # SOURCE OF EACH FIGURE, BY BENCH
 # signoff writes "schematic" in values.csv whenever any block of a bench is a
 # schematic, so it cannot tell these apart. The mapping follows the
@@ -24,6 +30,7 @@ SOURCE = {
     "linearity": MIXED,
     "settle": MIXED,
     "top": MIXED,
+    "glitch": MIXED,
     "powerdown": MIXED,
     "stability": "schematic",
     "startup": "schematic",
@@ -53,13 +60,15 @@ LABELS = {
     ("korladder", "function_tt"): "Code error at the end of each update, typical",
     ("korladder", "function"): "Code error at the end of each update",
     ("korladder", "model_settle"): "Model against transistors, full-scale settling",
-    ("korladder", "sfdr"): "SFDR, 10 kHz tone at 1 MS/s, model",
+    ("korladder", "sfdr"): "SFDR, 10 kHz tone at 1 MS/s, nominal model without mismatch",
     ("korladder", "sequencer_bench"): "Sequencer testbench failures",
     ("korladder", "sequencer_reset"): "Sequencer outputs unknown after reset",
     ("korladder", "flow_routed"): "Sequencer routing violations",
     ("korladder", "flow_setup"): "Sequencer setup slack, slow and fast, 5 % derate",
     ("korladder", "flow_hold"): "Sequencer hold slack, slow and fast, 5 % derate",
     ("fine_core", "settle"): "Full-scale settling to 0.5 LSB, fine core alone, worse edge",
+    ("korladder", "glitch_peak"): "Code-change glitch, peak outside the old-to-new interval, own row",
+    ("korladder", "glitch_area"): "Code-change glitch, area outside the old-to-new interval, own row",
 }
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -80,8 +89,10 @@ def read_limits(config):
     with open(path, "rb") as stream:
         limits = tomllib.load(stream)
     corners = [corner["name"] for corner in limits.get("corner", [])]
+    with open(CONFIGS[config], "rb") as stream:
+        own = tomllib.load(stream).get("spec", [])
     rows = []
-    for entry in limits.get("spec", []):
+    for entry in limits.get("spec", []) + own:
         bench = entry["figure"].split(".", 1)[0]
         if bench not in SOURCE:
             raise DatasheetError(f"{path}: row {entry['name']} is measured by bench {bench}, which has no source")

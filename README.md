@@ -95,38 +95,40 @@ yield, and the model's spectra, in runs/model.txt.
 
 ## Results
 
-Every figure below is from one `signoff run` of signoff/korladder.toml and of
-signoff/fine_core.toml on commit e3d6232, and the clean-clone CI run of
-commit 3e5a6f4 gave the same values; the rows other than the model's are
-also those of the clean-clone run of commit 14cb17a.
+Every figure below is from the clean-clone CI run of commit 7ecb573 (one
+`signoff run` of signoff/korladder.toml and of signoff/fine_core.toml, both
+SIGNOFF PASS). The CI run of commit 4e4da18 gave the same values for every
+row but the linearity rows, where one sample at tt found no operating point
+([the sag and ramp note](doc/notes/bias-detector-sag.md)).
 fine_core is simulated from its extracted layout wherever a bench
-instantiates it (linearity, settle, top, powerdown, model, and the
+instantiates it (linearity, settle, top, glitch, powerdown, model, and the
 core_settle row); the other blocks are schematics with the kit's junction
 areas and estimated wire loads, and the stability and startup benches use
 buffer_interstage from its schematic. Linearity rows are the worst of 20
-fixed-seed mismatch samples at each corner. Both runs end SIGNOFF PASS. The
-datasheet's electrical table (doc/datasheet.md) holds the same figures with
-their margins.
+fixed-seed mismatch samples at each corner. The datasheet's electrical table
+(doc/datasheet.md) holds the same figures with their margins.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| DNL (LSB) | 0.5 | 0.029 | 0.029 | 0.035 | met |
-| End-point INL (LSB) | 1.5 | 0.55 | 0.55 | 0.61 | met |
-| Smallest step (LSB) | > 0 | 0.971 | 0.971 | 0.965 | met |
-| Full-scale settling, whole circuit, worse edge (ns) | 1000 | 437 | 621 | 431 | met |
-| Full-scale settling, fine core alone, extracted (ns) | 1000 | 397 | 580 | 400 | met |
-| Wake-up (us) | 3.0 | 2.55 | 2.65 | 2.50 | met |
-| READY margin (ns) | > 0 | 557 | 330 | 701 | met |
-| Phase margin, even / odd / output (deg) | 55 | 92 / 92 / 78 | 95 / 95 / 80 | 85 / 85 / 74 | met |
-| Bias start-up (ns) | 500 | 377 | 391 | 367 | met |
-| Power-down current (nA) | 200 | | | 152 | met |
-| Power-down output (mV) | 1 | 0.0004 | 0.0000 | 0.0036 | met |
-| Active current (uA) | 600 | 545 | | | met |
-| Code error, whole circuit (LSB) | 1.0 | 0.043 | 0.032 | 0.24 | met |
+| DNL (LSB) | 0.5 | 0.028 | 0.027 | 0.034 | met |
+| End-point INL (LSB) | 1.5 | 0.79 | 0.78 | 0.77 | met |
+| Smallest step (LSB) | > 0 | 0.972 | 0.973 | 0.966 | met |
+| Full-scale settling, whole circuit, worse edge (ns) | 1000 | 514 | 683 | 477 | met |
+| Full-scale settling, fine core alone, extracted (ns) | 1000 | 451 | 636 | 450 | met |
+| Wake-up (us) | 3.0 | 2.85 | 2.90 | 2.85 | met |
+| READY margin (ns) | > 0 | 541 | 316 | 683 | met |
+| Phase margin, even / odd / output (deg) | 55 | 92 / 92 / 79 | 95 / 95 / 80 | 85 / 85 / 75 | met |
+| Bias start-up (ns) | 500 | 383 | 398 | 372 | met |
+| Power-down current (nA) | 200 | | | 170 | met |
+| Power-down output (mV) | 1 | 0.0002 | 0.0000 | 0.0036 | met |
+| Active current (uA) | 600 | 548 | | | met |
+| Code error, whole circuit (LSB) | 1.0 | 0.026 | 0.041 | 0.16 | met |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
-| Sequencer flow: routing violations, setup and hold slack (ns) | 0, > 0, > 0 | 0, 9.50, 0.098 | | | met |
-| Model against transistors, settling, worse edge (%) | 15 | 2.97 | 0.81 | 3.53 | met |
-| SFDR, 10 kHz at 1 MS/s, nominal model without mismatch (dB), stretch | 60 | 79.1 | 79.9 | 78.9 | met |
+| Sequencer flow: routing violations, setup and hold slack (ns) | 0, > 0, > 0 | 0, 9.50, 0.116 | | | met |
+| Model against transistors, settling, worse edge (%) | 15 | 2.07 | 1.76 | 8.73 | met |
+| SFDR, 10 kHz at 1 MS/s, nominal model without mismatch (dB), stretch | 60 | 79.4 | 78.7 | 79.3 | met |
+| Code-change glitch, peak (LSB), own row | 4 | 0.19 | 0.14 | 1.31 | met |
+| Code-change glitch, area (nV*s), own row | 0.3 | 0.048 | 0.019 | 0.084 | met |
 
 The flow figures are the worse of its slow and fast corners with a 5 % derate.
 The 20 Ohm reference sources cost about 2.6 mV at each end, a gain error that
@@ -138,8 +140,9 @@ at tt, runs/model.txt), and the difference between the even and odd buffers
 shifts every other coarse segment. The 1000 model draws built from those
 sigmas (`make model_records`, runs/model.txt) give a median INL of 0.29 LSB,
 a p99 of 0.90 LSB and a worst draw of 1.27 LSB, so the 20-sample worst of
-0.55 to 0.61 LSB in the table and the schematic's 1.15 LSB before the core was
-drawn are two draws from the same distribution. The drawn pair's split into 32
+0.77 to 0.79 LSB in the table, 0.55 to 0.61 LSB in the run of commit e3d6232
+and the schematic's 1.15 LSB before the core was drawn are draws from the
+same distribution. The drawn pair's split into 32
 devices a side is not the reason for the lower figure: by the kit's mismatch
 parameters (a hand calculation, not a run) it moves the pair's offset sigma by
 about 3 %.
@@ -161,12 +164,16 @@ whole circuit 511 to 512 and back, 31 to 32 and back, and 0 to 1023 and back,
 and prints the peak and area of the output outside the interval between the
 old and new levels, worst over the steps. Its two rows (peak at most 4 LSB,
 area at most 0.3 nV*s) are the project's own and gate CI at every corner.
-Without the hold the review measured about 48 LSB at tt.
+In the CI run of 7ecb573 the worst peak is 0.19, 0.14 and 1.31 LSB and the
+worst area 0.048, 0.019 and 0.084 nV*s at tt, ss_cold and ff_hot. Without the
+hold the review measured about 48 LSB at tt.
 
 The hold costs settling time, because the output buffer starts to move only
 when the switch closes, 250 ns after the sampling edge at the 20 MHz clock.
 The settle bench times each step from its sampling edge, one period before
-the register moves.
+the register moves. The worse full-scale edge now settles in 514, 683 and
+477 ns at tt, ss_cold and ff_hot (CI run of 7ecb573), against 437, 621 and
+431 ns before the hold was placed.
 
 ### Crossings
 
@@ -239,16 +246,18 @@ a command entry that runs the testbench and looks for its failure message.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 3e5a6f4 with an empty HOME took 1444 s
-(24.1 minutes) of wall time on 8 cores and 126 minutes of CPU, on an
-otherwise idle machine, and ended SIGNOFF PASS for both configurations with
-the figures above (its values.csv files equal those of the run of e3d6232).
-The two configurations run at once. The korladder spec rows took 1061 s of
-that and its three faults 362 s, most of it the top bench at tt under the
-coarse-string fault. The linearity sweeps (about 40 to 80 s each with the
-extracted core) and the model bench at ss_cold (about 390 s, half of it the
-transistors' full-scale step) are the largest shares. The run of commit
-14cb17a, before the model, took 1283 s and 121 minutes of CPU.
+`.ci/run` on a clean clone of commit 7ecb573 with an empty HOME took 2044 s
+(34.1 minutes) of wall time on 8 cores and 177.6 minutes of CPU, on an
+otherwise idle machine, and ended SIGNOFF PASS for both configurations. The
+CPU time is within the 180 minutes that a 2-core machine needs to finish
+inside CI's 120-minute limit; the wall time misses the 30-minute aim and
+stands in signoff/pending. signoff starts the runs in the order of the rows,
+so the 60 linearity samples take the first ten minutes, the top bench (about
+11 minutes at each corner with the other runs beside it) follows, and the
+planted coarse-string fault then runs the top bench at tt once more (500 s).
+The run of commit 4e4da18 spent 2830 s in the korladder spec runs and faults
+alone, before the settle and model decks moved to KLU and the model bench
+ran its transistor decks beside its block runs ([the CI time note](doc/notes/korladder-ci-time.md)).
 
 ## Use
 

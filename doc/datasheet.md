@@ -110,7 +110,7 @@ The figures are judged at three corners:
 ## Electrical characteristics
 
 The table holds every locked row of the specification for korladder and for
-the drawn fine core. Each figure is the worst at its corner. Linearity rows
+the drawn fine core, and the project's own two glitch rows. Each figure is the worst at its corner. Linearity rows
 are the worst of 20 fixed-seed mismatch samples at each corner. The margin is
 the distance of the worst figure from its limit, in the row's unit, and a
 negative margin is marked missed. A dash marks a corner at which the
@@ -133,29 +133,31 @@ The source column says what was simulated:
 <!-- electrical table: written by tools/datasheet.py -->
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Source | Run |
 |---|---|---|---|---|---|---|---|
-| DNL (LSB) | ≤ 0.5 | 0.02918 | 0.02891 | 0.03536 | 0.4646 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
-| End-point INL (LSB) | ≤ 1.5 | 0.5494 | 0.5506 | 0.6106 | 0.8894 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
-| Smallest step between adjacent codes (LSB) | ≥ 0 | 0.9708 | 0.9711 | 0.9646 | 0.9646 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
-| Full-scale settling to 0.5 LSB, whole circuit, worse edge (ns) | ≤ 1000 | 437 | 621 | 431 | 379 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
-| Wake-up, EN to VOUT within 1 LSB with READY high (us) | ≤ 3 | 2.55 | 2.65 | 2.499 | 0.3505 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
-| READY after VOUT within 0.5 LSB (ns) | ≥ 0 | 556.6 | 329.9 | 700.7 | 329.9 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
-| Phase margin, even interstage buffer (deg) | ≥ 55 | 91.85 | 95.12 | 84.93 | 29.93 | schematic | signoff run signoff/korladder.toml, commit e3d6232 |
-| Phase margin, odd interstage buffer (deg) | ≥ 55 | 91.87 | 95.13 | 84.94 | 29.94 | schematic | signoff run signoff/korladder.toml, commit e3d6232 |
-| Phase margin, output buffer (deg) | ≥ 55 | 77.53 | 79.73 | 73.57 | 18.57 | schematic | signoff run signoff/korladder.toml, commit e3d6232 |
-| Bias start-up to 2 % of final current (ns) | ≤ 500 | 376.7 | 391 | 367.4 | 109 | schematic | signoff run signoff/korladder.toml, commit e3d6232 |
-| Power-down current from AVDD (nA) | ≤ 200 | - | - | 152.5 | 47.5 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
-| VOUT when powered down (mV) | ≤ 1 | 0.000376 | 0.00001003 | 0.003637 | 0.9964 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
-| Active current from AVDD, 1 MS/s updates (uA) | ≤ 600 | 545.2 | - | - | 54.83 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
-| Code error at the end of each update, typical (LSB) | ≤ 1 | 0.04339 | - | - | 0.9566 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
-| Code error at the end of each update (LSB) | ≤ 1 | 0.04339 | 0.03207 | 0.2361 | 0.7639 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit e3d6232 |
-| Model against transistors, full-scale settling (%) | ≤ 15 | 2.97 | 0.8052 | 3.534 | 11.47 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit e3d6232 |
-| SFDR, 10 kHz tone at 1 MS/s, nominal model without mismatch (dB), stretch | ≥ 60 | 79.13 | 79.87 | 78.87 | 18.87 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit e3d6232 |
-| Sequencer testbench failures | ≤ 0 | 0 | - | - | 0 | RTL | signoff run signoff/korladder.toml, commit e3d6232 |
-| Sequencer outputs unknown after reset | ≤ 0 | 0 | - | - | 0 | RTL | signoff run signoff/korladder.toml, commit e3d6232 |
-| Sequencer routing violations | ≤ 0 | 0 | - | - | 0 | routed netlist | signoff run signoff/korladder.toml, commit e3d6232 |
-| Sequencer setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 9.499 | - | - | 9.499 | routed netlist | signoff run signoff/korladder.toml, commit e3d6232 |
-| Sequencer hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.0976 | - | - | 0.0976 | routed netlist | signoff run signoff/korladder.toml, commit e3d6232 |
-| Full-scale settling to 0.5 LSB, fine core alone, worse edge (ns) | ≤ 1000 | 397 | 580 | 400 | 420 | extracted | signoff run signoff/fine_core.toml, commit e3d6232 |
+| DNL (LSB) | ≤ 0.5 | 0.02817 | 0.02749 | 0.0341 | 0.4659 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| End-point INL (LSB) | ≤ 1.5 | 0.7926 | 0.7811 | 0.7701 | 0.7074 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Smallest step between adjacent codes (LSB) | ≥ 0 | 0.9718 | 0.9725 | 0.9659 | 0.9659 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Full-scale settling to 0.5 LSB, whole circuit, worse edge (ns) | ≤ 1000 | 514 | 683 | 477 | 317 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Wake-up, EN to VOUT within 1 LSB with READY high (us) | ≤ 3 | 2.849 | 2.9 | 2.849 | 0.1005 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| READY after VOUT within 0.5 LSB (ns) | ≥ 0 | 541 | 315.8 | 682.7 | 315.8 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Phase margin, even interstage buffer (deg) | ≥ 55 | 91.86 | 95.12 | 84.94 | 29.94 | schematic | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Phase margin, odd interstage buffer (deg) | ≥ 55 | 91.87 | 95.13 | 84.94 | 29.94 | schematic | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Phase margin, output buffer (deg) | ≥ 55 | 78.56 | 80.47 | 75.06 | 20.06 | schematic | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Bias start-up to 2 % of final current (ns) | ≤ 500 | 383 | 397.5 | 371.7 | 102.5 | schematic | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Power-down current from AVDD (nA) | ≤ 200 | - | - | 170.1 | 29.93 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| VOUT when powered down (mV) | ≤ 1 | 0.0001664 | 0.000001858 | 0.003634 | 0.9964 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Active current from AVDD, 1 MS/s updates (uA) | ≤ 600 | 547.6 | - | - | 52.42 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Code error at the end of each update, typical (LSB) | ≤ 1 | 0.02563 | - | - | 0.9744 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Code error at the end of each update (LSB) | ≤ 1 | 0.02563 | 0.04145 | 0.1569 | 0.8431 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Model against transistors, full-scale settling (%) | ≤ 15 | 2.066 | 1.757 | 8.73 | 6.27 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit 7ecb573 |
+| SFDR, 10 kHz tone at 1 MS/s, nominal model without mismatch (dB), stretch | ≥ 60 | 79.4 | 78.74 | 79.35 | 18.74 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Sequencer testbench failures | ≤ 0 | 0 | - | - | 0 | RTL | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Sequencer outputs unknown after reset | ≤ 0 | 0 | - | - | 0 | RTL | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Sequencer routing violations | ≤ 0 | 0 | - | - | 0 | routed netlist | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Sequencer setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 9.505 | - | - | 9.505 | routed netlist | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Sequencer hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.1157 | - | - | 0.1157 | routed netlist | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Code-change glitch, peak outside the old-to-new interval, own row (LSB) | ≤ 4 | 0.189 | 0.1444 | 1.309 | 2.691 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Code-change glitch, area outside the old-to-new interval, own row (nV*s) | ≤ 0.3 | 0.04849 | 0.01935 | 0.0837 | 0.2163 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 7ecb573 |
+| Full-scale settling to 0.5 LSB, fine core alone, worse edge (ns) | ≤ 1000 | 451 | 636 | 450 | 364 | extracted | signoff run signoff/fine_core.toml, commit 7ecb573 |
 <!-- end of electrical table -->
 
 ## Curves
@@ -211,9 +213,10 @@ model bench writes them for its corner into model.card in its run folder, and
 model has no enable and no supply, so it does not show wake-up or power-down.
 
 Against the transistors at the same corner, the model's full-scale settling
-time is within 3.0 % at tt, 0.8 % at ss_cold and 3.5 % at ff_hot on the worse
-edge (`signoff sim` of the model bench on commit da56044, fine_core
-extracted). Over 1000 mismatch draws at tt the model's worst INL has a median
+time is within 2.1 % at tt, 1.8 % at ss_cold and 8.7 % at ff_hot on the worse
+edge, and its settling after four small steps on which nothing was fitted
+(511 to 512 and 31 to 32, both ways, with the hold) within 6.8, 4.1 and 6.2 %
+(model bench in the CI run of 7ecb573, fine_core extracted). Over 1000 mismatch draws at tt the model's worst INL has a median
 of 0.29 LSB and a largest value of 1.27 LSB, its worst DNL is at most
 0.037 LSB, and all 1000 draws meet the INL and DNL limits. The nominal model
 gives 79.1 dB SFDR and 60.5 dB SINAD at 10.01 kHz, and 80.2 dB SFDR at
@@ -223,7 +226,7 @@ of each update period, so they show the static transfer only.
 
 ## Behaviour
 
-Figures in this section are from the clean-clone CI run of commit 14cb17a
+Figures in this section are from the clean-clone CI run of commit 7ecb573
 (one `signoff run` of each configuration) unless another run is named.
 
 ### Code updates
@@ -233,8 +236,25 @@ the level shifters to the trees. The sequencer is timed with CODE arriving
 1 to 10 ns after a rising CLK edge, and the routed sequencer meets its
 constraints with 9.50 ns of setup and 0.098 ns of hold slack on its worst
 paths. VOUT then settles within 1 us. The worse full-scale edge settles to
-0.5 LSB in 621 ns (ss_cold), and the code error at the end of each 1 us
-update period is at most 0.24 LSB (ff_hot).
+0.5 LSB in 683 ns (ss_cold), and the code error at the end of each 1 us
+update period is at most 0.16 LSB (ff_hot).
+
+Each code change passes a deglitch hold in front of the output buffer. Once
+READY is high the sequencer opens the hold (trackb high) on the CLK edge that
+samples the new code, loads the code register on the next edge and closes the
+hold four edges later. The kicks of the level shifters and trees therefore
+land on the held node, and VOUT moves from the old level to the new one
+without leaving the interval between them by more than the figures below
+(glitch bench: 511 to 512, 31 to 32 and 0 to 1023, each both ways).
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Peak outside the old-to-new interval (LSB) | 4 | 0.19 | 0.14 | 1.31 |
+| Area outside the interval (nV*s) | 0.3 | 0.048 | 0.019 | 0.084 |
+
+The hold costs settling time, because VOUT starts to move only when the hold
+closes, 250 ns after the sampling edge. These two limits are the project's
+own rows, not the specification's.
 
 ### Wake-up
 
@@ -242,13 +262,13 @@ update period is at most 0.24 LSB (ff_hot).
 |---|---|---|
 | 1 | EN rises | 0 |
 | 2 | bias_en rises, bias released | second CLK edge after EN |
-| 3 | bias_ok rises | after the bias core settles (within 2 % of its current 367 to 391 ns after EN) |
+| 3 | bias_ok rises | after the bias core settles (within 2 % of its current 372 to 398 ns after EN) and the supply detector has decided (bias_ok 559 to 621 ns after EN) |
 | 4 | bias_ok synchronised | second CLK edge after bias_ok |
 | 5 | buf_en rises, buffers released, code register holds | 8 periods (400 ns) after step 4 |
 | 6 | READY rises, code register released | 36 periods (1.8 us) after buf_en |
 
-The wake-up from EN to VOUT within 1 LSB with READY high takes 2.55 us at tt,
-2.65 us at ss_cold and 2.50 us at ff_hot, against 3.0 us. READY rises 330 ns
+The wake-up from EN to VOUT within 1 LSB with READY high takes 2.85 us at tt,
+2.90 us at ss_cold and 2.85 us at ff_hot, against 3.0 us. READY rises 316 ns
 (ss_cold) or more after VOUT has settled to 0.5 LSB. CLK must run during the
 wake-up, since the sequencer counts its edges.
 
@@ -267,16 +287,15 @@ that step. VOUT reaches a code written during the wake-up one update period
 after the first CLK edge that follows READY.
 
 The top bench checks this in its second wake at every corner. CODE moves from
-0 to 1023 between 326 and 426 ns before READY (`signoff sim` of the top bench
-at each corner, in the note Top bench: code change inside the register hold,
-section Fix), and VOUT must be within 0.5 LSB of code 0 before READY rises.
+0 to 1023 between 676 and 726 ns before READY, 1074 to 1124 ns after buf_en,
+and VOUT must be within 0.5 LSB of code 0 before READY rises.
 
 ### Power-down
 
 EN low clears every register of the sequencer asynchronously. bias_en,
 buf_en, READY and the registered code fall within gate delays, the level
 shifters turn the bias and the three buffers off, and the output buffer pulls
-VOUT to ground. The power-down current from AVDD is 152 nA at ff_hot against
+VOUT to ground. The power-down current from AVDD is 170 nA at ff_hot against
 200 nA, and VOUT stays within 0.0036 mV of ground. CLK may stop while EN is
 low. The next rise of EN starts a full wake-up.
 
@@ -344,7 +363,7 @@ than one of its own.
   the range (commit 14cb17a). The end-point rows do not see it, and no row
   limits it.
 - Rows stated at one corner. The power-down current is judged at ff_hot
-  alone and the active current (545 uA against 600 uA) at tt alone.
+  alone and the active current (548 uA against 600 uA) at tt alone.
 
 ## Open items
 

@@ -48,19 +48,18 @@ The SFDR is that of the nominal model, with no mismatch, and is set by the 10-bi
 
 ## Small steps
 
-`signoff sim signoff/korladder.toml model --corner C` on this netlist (fine_core extracted, the deglitch cell not placed). The ss_cold run had not finished when this note was written.
+The four small steps, timed from the edge that samples the code to 0.5 LSB, on the model and on the whole circuit with the deglitch hold placed and driven by the sequencer's strobe (model bench in the CI run of 7ecb573, fine_core extracted):
 
-| Step (ns from the sampling edge), model / transistors | tt | ff_hot |
-|---|---|---|
-| 511 to 512 | 64 / 251 | 55 / 265 |
-| 512 to 511 | 121 / 267 | 120 / 266 |
-| 31 to 32 | 64 / 145 | 64 / 136 |
-| 32 to 31 | 121 / 151 | 109 / 138 |
-| small_step_error_pct | 74.5 | 79.2 |
-| model_settle, full scale, worse edge (%) | 3.10 | 3.86 |
-| Model bench run time (s) | 606 | 476 |
+| Step (ns from the sampling edge), model / transistors | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 511 to 512 | 276 / 276 | 279 / 283 | 272 / 276 |
+| 512 to 511 | 276 / 296 | 279 / 289 | 272 / 290 |
+| 31 to 32 | 276 / 280 | 279 / 286 | 272 / 277 |
+| 32 to 31 | 276 / 285 | 279 / 291 | 272 / 284 |
+| small_step_error_pct | 6.76 | 4.12 | 6.21 |
+| model_settle, full scale, worse edge (%) | 2.07 | 1.76 | 8.73 |
 
-The model misses the small steps by up to 79 %. The transistors' time is set by the kicks of the code change on fine_out (the review's 48 LSB at 511 to 512), which the model does not contain, so the model is good for the full-scale step only. Once the deglitch cell is placed the kicks land behind the open switch, the step decks drive the model's track input, and the comparison should be run again.
+Before the hold was placed the model missed the small steps by up to 79 %, because the transistors' time was set by the kicks of the code change on fine_out, which the model does not contain. With the hold those kicks land while the output buffer holds the old level, and both settle in about 250 ns of hold plus the output buffer's own small step.
 
 ## Records
 
@@ -68,4 +67,4 @@ The model misses the small steps by up to 79 %. The transistors' time is set by 
 
 `make model_fault` runs the model bench at tt on a copy of the tree with the coarse-string fault applied (runs/model_fault.txt).
 
-The small-step deck on the transistors roughly doubles the model bench's run time (tt: about 280 s of the 606 s; at ss_cold the full-scale and small-step transistor decks took 8 and more than 9 minutes, two runs sharing the machine).
+The bench starts its two transistor decks (the full-scale step and the small steps, both with KLU) beside its block runs, so at ss_cold it takes about as long as the longer of them ([CI time](korladder-ci-time.md)).

@@ -1,0 +1,28 @@
+# CI time with the deglitch hold and the small-step comparison
+
+## Problem
+The clean-clone CI run of commit 4e4da18 spent 2323 s in the korladder spec runs and 507 s in its faults, far over the 30 minutes that CI may take on 8 cores. Its tail was the model bench at ss_cold (1290 s). The bench ran the settle deck on the transistors (9 min) and then the small-step deck on the transistors (10 min) one after the other, after its block runs. The settle bench itself took 658 s at ss_cold.
+
+signoff starts the runs in the order of the rows that need them, so the 60 linearity samples fill the cores for the first ten minutes and the model bench at ss_cold started 17 minutes into the run.
+
+## Measurements
+Each run below is one `signoff sim signoff/korladder.toml BENCH --corner C` on a copy of the tree with the change, with other runs on the machine.
+
+| Change | Bench and corner | Wall time (s) | Figures |
+|---|---|---|---|
+| KLU | settle, ss_cold | 142 | 683 / 624 ns, as before |
+| KLU and a 10 ns maximum step | settle, ss_cold | 98 | 680 / 623 ns |
+| KLU | startup, ss_cold | 3 | timestep too small at 26 ns |
+| KLU | linearity, tt, nominal | 151 | no operating point |
+| none | linearity, tt, nominal | 66 | INL 0.0299 LSB |
+| KLU in both transistor decks, run beside the block runs | model, ss_cold | 194 | model_settle and the small steps as before |
+
+## Fix
+- benches/settle.sp and benches/model_steps_transistors.sp use KLU with their 2 ns maximum step, which keeps every figure.
+- The model bench starts its two transistor decks at once, beside its block runs, since they take nothing from them.
+- startup and linearity keep the default solver.
+
+## Result
+The clean-clone CI run of commit 7ecb573 took 2044 s of wall time and 177.6 minutes of CPU, with the same figures as the run of 4e4da18. The model bench at ss_cold no longer sets the end of the spec runs. The path is now the linearity samples (about ten minutes), the top bench at the three corners (about 11 minutes each, with the glitch and model benches beside them) and the faults' top run at tt (500 s), so the 30-minute aim is still missed by about four minutes. The top bench's waveform at tt holds 23 846 time points against 18 833 in [the top bench note](korladder-top-runtime.md), about 800 more after each code change, and each point costs about 21 ms against 14 ms, with the deglitch hold, the thirteenth shifter and the divider detector in the netlist. That is where the next attempt must look.
+
+As built: [korladder](../../README.md).
