@@ -25,4 +25,16 @@ Each run below is one `signoff sim signoff/korladder.toml BENCH --corner C` on a
 ## Result
 The clean-clone CI run of commit 7ecb573 took 2044 s of wall time and 177.6 minutes of CPU, with the same figures as the run of 4e4da18. The model bench at ss_cold no longer sets the end of the spec runs. The path is now the linearity samples (about ten minutes), the top bench at the three corners (about 11 minutes each, with the glitch and model benches beside them) and the faults' top run at tt (500 s), so the 30-minute aim is still missed by about four minutes. The top bench's waveform at tt holds 23 846 time points against 18 833 in [the top bench note](korladder-top-runtime.md), about 800 more after each code change, and each point costs about 21 ms against 14 ms, with the deglitch hold, the thirteenth shifter and the divider detector in the netlist. That is where the next attempt must look.
 
+## For the next attempt
+We ran the top deck of the CI run of 7ecb573 at tt by hand with ngspice, four copies at once, each with one change. The extractor was not run on them.
+
+| Change | Wall time (s) | Time points | iavdd_ua |
+|---|---|---|---|
+| none | 631 | 23 847 | 547.57 |
+| `set xtrtol=4` | 502 | 18 444 | 547.59 |
+| `set xtrtol=2` | 554 | 20 803 | 547.58 |
+| `method=trap` | 529 | 19 975 | 547.58 |
+
+`xtrtol=4` cuts a fifth of the run at tt. It has not been run at ss_cold or ff_hot, where `xtrtol=7` stopped with a timestep too small ([the top bench note](korladder-top-runtime.md)), and a fifth of the top bench alone would still leave the run near 30 minutes.
+
 As built: [korladder](../../README.md).
