@@ -95,10 +95,13 @@ yield, and the model's spectra, in runs/model.txt.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 7ecb573 (one
+Every figure below is from the clean-clone CI run of commit ef4a504 (one
 `signoff run` of signoff/korladder.toml and of signoff/fine_core.toml, both
-SIGNOFF PASS). The CI run of commit 4e4da18 gave the same values for every
-row but the linearity rows, where one sample at tt found no operating point
+SIGNOFF PASS). The CI run of commit 7ecb573, before the top and glitch decks
+took a looser XSPICE truncation tolerance, gave the same values to the digits
+shown except the glitch rows at ff_hot (1.31 LSB and 0.084 nV*s). The run of
+commit 4e4da18 also gave them for every row but the linearity rows, where one
+sample at tt found no operating point
 ([the sag and ramp note](doc/notes/bias-detector-sag.md)).
 fine_core is simulated from its extracted layout wherever a bench
 instantiates it (linearity, settle, top, glitch, powerdown, model, and the
@@ -127,8 +130,8 @@ fixed-seed mismatch samples at each corner. The datasheet's electrical table
 | Sequencer flow: routing violations, setup and hold slack (ns) | 0, > 0, > 0 | 0, 9.50, 0.116 | | | met |
 | Model against transistors, settling, worse edge (%) | 15 | 2.07 | 1.76 | 8.73 | met |
 | SFDR, 10 kHz at 1 MS/s, nominal model without mismatch (dB), stretch | 60 | 79.4 | 78.7 | 79.3 | met |
-| Code-change glitch, peak (LSB), own row | 4 | 0.19 | 0.14 | 1.31 | met |
-| Code-change glitch, area (nV*s), own row | 0.3 | 0.048 | 0.019 | 0.084 | met |
+| Code-change glitch, peak (LSB), own row | 4 | 0.19 | 0.15 | 1.37 | met |
+| Code-change glitch, area (nV*s), own row | 0.3 | 0.049 | 0.019 | 0.086 | met |
 
 The flow figures are the worse of its slow and fast corners with a 5 % derate.
 The 20 Ohm reference sources cost about 2.6 mV at each end, a gain error that
@@ -164,8 +167,8 @@ whole circuit 511 to 512 and back, 31 to 32 and back, and 0 to 1023 and back,
 and prints the peak and area of the output outside the interval between the
 old and new levels, worst over the steps. Its two rows (peak at most 4 LSB,
 area at most 0.3 nV*s) are the project's own and gate CI at every corner.
-In the CI run of 7ecb573 the worst peak is 0.19, 0.14 and 1.31 LSB and the
-worst area 0.048, 0.019 and 0.084 nV*s at tt, ss_cold and ff_hot. Without the
+In the CI run of ef4a504 the worst peak is 0.19, 0.15 and 1.37 LSB and the
+worst area 0.049, 0.019 and 0.086 nV*s at tt, ss_cold and ff_hot. Without the
 hold the review measured about 48 LSB at tt.
 
 The hold costs settling time, because the output buffer starts to move only
@@ -246,18 +249,17 @@ a command entry that runs the testbench and looks for its failure message.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 7ecb573 with an empty HOME took 2044 s
-(34.1 minutes) of wall time on 8 cores and 177.6 minutes of CPU, on an
+`.ci/run` on a clean clone of commit ef4a504 with an empty HOME took 1831 s
+(30.5 minutes) of wall time on 8 cores and 162.8 minutes of CPU, on an
 otherwise idle machine, and ended SIGNOFF PASS for both configurations. The
 CPU time is within the 180 minutes that a 2-core machine needs to finish
-inside CI's 120-minute limit; the wall time misses the 30-minute aim and
-stands in signoff/pending. signoff starts the runs in the order of the rows,
-so the 60 linearity samples take the first ten minutes, the top bench (about
-11 minutes at each corner with the other runs beside it) follows, and the
-planted coarse-string fault then runs the top bench at tt once more (500 s).
-The run of commit 4e4da18 spent 2830 s in the korladder spec runs and faults
-alone, before the settle and model decks moved to KLU and the model bench
-ran its transistor decks beside its block runs ([the CI time note](doc/notes/korladder-ci-time.md)).
+inside CI's 120-minute limit; the wall time misses the 30-minute aim by 31 s
+and stands in signoff/pending. signoff starts the runs in the order of the
+rows, so the 60 linearity samples take the first ten minutes, the top bench
+at three corners follows, and the planted coarse-string fault then runs the
+top bench at tt once more. The run of commit 7ecb573 took 2044 s and 177.6
+minutes of CPU, and that of 4e4da18 spent 2830 s in the korladder spec runs
+and faults alone ([the CI time note](doc/notes/korladder-ci-time.md)).
 
 ## Use
 

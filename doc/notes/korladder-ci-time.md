@@ -37,4 +37,7 @@ We ran the top deck of the CI run of 7ecb573 at tt by hand with ngspice, four co
 
 `xtrtol=4` cuts a fifth of the run at tt. It has not been run at ss_cold or ff_hot, where `xtrtol=7` stopped with a timestep too small ([the top bench note](korladder-top-runtime.md)), and a fifth of the top bench alone would still leave the run near 30 minutes.
 
+## Second attempt
+The top and glitch decks now set `xtrtol=4`. With `signoff sim signoff/korladder.toml BENCH --corner C` at the three corners (six runs at once) both converged everywhere. READY margin, code error and active current moved by under 0.02 %, and the glitch peak at ff_hot by 5 % (1.374 against 1.309 LSB, limit 4). The clean-clone CI run of commit ef4a504 took 1831 s of wall time and 162.8 minutes of CPU, which still misses the 30-minute aim by 31 s. The spec runs took 1424 s and the faults 391 s.
+
 As built: [korladder](../../README.md).
