@@ -87,8 +87,8 @@ Cdvdd_ok dvdd_ok 0 5f
 * Settings of the top bench.
 .options method=gear reltol=1e-4 klu
 .control
-* XSPICE cuts the truncation tolerance to 1; 4 keeps the figures and saves
-* a fifth of the run.
+* XSPICE cuts the truncation tolerance to 1; 4 saves about a fifth of the
+* run and moves the peak at ff_hot by 5 %.
 set xtrtol=4
 save v(vout) v(code)
 tran 1n 14u 0 25n

@@ -95,8 +95,8 @@ Cdvdd_ok dvdd_ok 0 5f
 * too small at bias_onb when the second wake releases the bias.
 .options method=gear reltol=1e-4 klu
 .control
-* XSPICE cuts the truncation tolerance to 1; 4 keeps the figures and saves
-* a fifth of the run.
+* XSPICE cuts the truncation tolerance to 1; 4 saves a fifth of the run and
+* moves the figures by under 0.02 %.
 set xtrtol=4
 save v(vout) v(ready_pin) v(en_pin) v(buf_en_pin) v(code) v(q0_pin) v(q1_pin) v(q2_pin) v(q3_pin) v(q4_pin) v(q5_pin) v(q6_pin) v(q7_pin) v(q8_pin) v(q9_pin) i(vavdd) v(bias_ok)
 tran 1n 20.5u 0 25n
