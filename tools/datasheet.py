@@ -92,10 +92,11 @@ def read_limits(config):
     with open(CONFIGS[config], "rb") as stream:
         own = tomllib.load(stream).get("spec", [])
     rows = []
-    for entry in limits.get("spec", []) + own:
+    entries = [(path, entry) for entry in limits.get("spec", [])] + [(CONFIGS[config], entry) for entry in own]
+    for source, entry in entries:
         bench = entry["figure"].split(".", 1)[0]
         if bench not in SOURCE:
-            raise DatasheetError(f"{path}: row {entry['name']} is measured by bench {bench}, which has no source")
+            raise DatasheetError(f"{source}: row {entry['name']} is measured by bench {bench}, which has no source")
         rows.append({
             "config": config,
             "name": entry["name"],
@@ -138,7 +139,7 @@ def read_values(path, config, rows):
         name, where, text, unit, netlist = fields
         row = by_name.get(name)
         if row is None:
-            raise DatasheetError(f"{place}: {name!r} is no row of {LIMITS[config].name}")
+            raise DatasheetError(f"{place}: {name!r} is no row of {LIMITS[config].name} or {CONFIGS[config].name}")
         found = WHERE.fullmatch(where)
         if not found:
             raise DatasheetError(f"{place}: cannot read the corner in {where!r}")
@@ -182,7 +183,7 @@ def check_table(path, config, rows):
         about, worst = found[0], found[2]
         row = by_about.get(about)
         if row is None:
-            raise DatasheetError(f"{place}: {about!r} is no row of {LIMITS[config].name}")
+            raise DatasheetError(f"{place}: {about!r} is no row of {LIMITS[config].name} or {CONFIGS[config].name}")
         values = [value for group in row["values"].values() for value in group]
         if not worst:
             if values:

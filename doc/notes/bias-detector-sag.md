@@ -68,6 +68,6 @@ The guard's node hg cost the operating point of the two DC block benches that bi
 | bias_detector, rising / falling threshold (V) | 2.706 to 2.710 / 2.631 to 2.636, as before |
 | bias_startup, EN to bias_ok (ns) | 564, 624 and 574 at tt, ss_cold and ff_hot (563, 623, 572 before) |
 
-On the whole circuit (`make avdd_ramp`, runs/avdd_ramp.txt, fine_core extracted) READY now rises at AVDD 2.824, 2.816 and 2.832 V on the 100 us ramp, 389, 196 and 497 ns after VOUT settled at tt, ss_cold and ff_hot; the sag and late-REFTOP cases are in the table above.
+On the whole circuit (runs/avdd_ramp.txt, fine_core extracted; the twelve runs of `make avdd_ramp` were made with tools/record_runs.py at six at a time, and the three avdd_holdout entries were replaced by a second run once the deck's trackb was repaired) READY now rises at AVDD 2.824, 2.816 and 2.832 V on the 100 us ramp, 389, 196 and 497 ns after VOUT settled at tt, ss_cold and ff_hot; the sag and late-REFTOP cases are in the table above.
 
 As built: [bias](bias.md).
