@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build gmid cosim model regular layout picture rules pytest signoff test sim clean blocks crossings avdd_ramp model_records model_fault curves
+.PHONY: all build gmid cosim model regular layout picture rules pytest signoff test sim clean blocks crossings avdd_ramp linearity_shifters model_records model_fault curves
 
 all: build
 
@@ -100,6 +100,11 @@ crossings: build
 # lowest AVDD at which it holds code 1023. Two runs at a time, longest first.
 avdd_ramp: build
 	$(RECORD) runs/blocks.toml runs/avdd_ramp.txt --benches ramp,ramp_sag,ramp_reftop,avdd_holdout --corners $(CORNERS) --jobs 2
+
+# The linearity sweep through the level shifters beside the CI sweep, one
+# nominal sample a corner
+linearity_shifters: build
+	$(RECORD) runs/blocks.toml runs/linearity_shifters.txt --benches linearity_shifters,linearity --corners $(CORNERS) --samples 0 --jobs 4
 
 # Datasheet curves in doc/, their runs in runs/curves.txt
 curves: build

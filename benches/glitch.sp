@@ -3,8 +3,9 @@ korladder code-change glitch, whole circuit with its sequencer in d_cosim
 .include $ROOT/spice/dac_core.spice
 .include $ROOT/spice/korladder.spice
 
-* Both supplies ramp up over 1 us and EN rises at 2.026 us with CODE at 511.
-* Once READY is high the code steps at 1 MS/s from 6 us: 511 to 512 and
+* Both supplies ramp up over 1 us and EN rises at 1.026 us with CODE at 511.
+* READY is high by 4.0 us at every corner and crossing, and the code steps at
+* 1 MS/s from 4.5 us: 511 to 512 and
 * back, 31 to 32 and back, 0 to 1023 and back, with 511 to 31 and 31 to 0
 * between them. Every change is judged, the ones between included.
 
@@ -23,9 +24,9 @@ Crefbot refbot 0 10p
 * taken from it at DVDD level, and every input reaches the logic through
 * 1 kOhm with 1 ns edges.
 Vclk clk_source 0 pulse(0 {dvdd} 25n 1n 1n 24n 50n)
-Ven en_source 0 pwl(0 0 2.026u 0 2.027u {dvdd})
-Vcode code 0 pwl(0 511 6u 511 6.001u 512 7u 512 7.001u 511 8u 511 8.001u 31 9u 31 9.001u 32
-+ 10u 32 10.001u 31 11u 31 11.001u 0 12u 0 12.001u 1023 13u 1023 13.001u 0)
+Ven en_source 0 pwl(0 0 1.026u 0 1.027u {dvdd})
+Vcode code 0 pwl(0 511 4.5u 511 4.501u 512 5.5u 512 5.501u 511 6.5u 511 6.501u 31 7.5u 31 7.501u 32
++ 8.5u 32 8.501u 31 9.5u 31 9.501u 0 10.5u 0 10.501u 1023 11.5u 1023 11.501u 0)
 Bc0 c0_source 0 V = v(dvdd) * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 Bc1 c1_source 0 V = v(dvdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
 Bc2 c2_source 0 V = v(dvdd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
@@ -91,7 +92,7 @@ Cdvdd_ok dvdd_ok 0 5f
 * run and moves the peak at ff_hot by 5 %.
 set xtrtol=4
 save v(vout) v(code)
-tran 1n 14u 0 25n
+tran 1n 12.5u 0 25n
 set wr_singlescale
 set wr_vecnames
 wrdata glitch.dat v(vout) v(code)

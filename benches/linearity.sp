@@ -73,6 +73,12 @@ Cbias_ok bias_ok 0 5f
 * 1 V with the default, which is a whole LSB; the sweep needs far tighter.
 .options reltol=1e-6 vntol=1e-8 abstol=1e-13
 
+* KLU factors the matrix up to eight times faster than Sparse, whose pivot
+* order fills in badly at ss_cold. Alone it stops within the first codes on
+* a singular matrix; a 1e15 Ohm shunt on every node cures that and moves no
+* code's output by more than 0.01 uV.
+.options klu rshunt=1e15
+
 * Newton finds no operating point at fs, -40 C with the extracted core
 * unless the bias core and the followers start near their code-0 solution,
 * nor in some mismatch samples unless the bias guard starts where it runs.

@@ -13,7 +13,6 @@ Vreftop reftop_source 0 1.424
 Rreftop reftop_source reftop 20
 Vclk clk_source 0 pulse(0 {dvdd} 25n 1n 1n 24n 50n)
 Rclk clk_source clk_pin 1k
-Cclk clk_pin 0 5f
 Rzero 0 zero_pin 1k
 Veven_source even_source 0 0.912
 Reven even_source ineven 2.2k
@@ -60,9 +59,11 @@ XWib_out ib_out 0 cparasitic c=20f
 Vavdd avdd 0 pwl(0 0 10u {vdd})
 Ven en_source 0 pwl(0 {dvdd} 20u {dvdd} 20.001u 0 30.026u 0 30.027u {dvdd})
 Ren en_source en_pin 1k
-Cen en_pin 0 5f
 
-.options method=gear reltol=1e-4
+* CLK and EN carry no pin capacitor, as in the top bench. KLU needs the 1e15
+* Ohm shunt on every node, without which it stops at 2 us on a singular
+* matrix; the shunt adds about 2 pA to the power-down current.
+.options method=gear reltol=1e-4 klu rshunt=1e15
 .tran 1n 45u 0 2n
 .save i(vmeter_even) i(vmeter_odd) i(vmeter_out) i(vavdd) v(bias_ok) v(buf_en) v(avdd) v(dvdd) v(xbias.rs)
 

@@ -41,3 +41,60 @@ We ran the top deck of the CI run of 7ecb573 at tt by hand with ngspice, four co
 The top and glitch decks now set `xtrtol=4`. With `signoff sim signoff/korladder.toml BENCH --corner C` at the three corners (six runs at once) both converged everywhere. READY margin, code error and active current moved by under 0.02 %, and the glitch peak at ff_hot by 5 % (1.374 against 1.309 LSB, limit 4). The clean-clone CI run of commit ef4a504 took 1831 s of wall time and 162.8 minutes of CPU, which still misses the 30-minute aim by 31 s. The spec runs took 1424 s and the faults 391 s.
 
 As built: [korladder](../../README.md).
+
+## Third attempt
+We timed every bench of the korladder configuration once at each locked
+corner (`signoff sim signoff/korladder.toml BENCH --corner C -j 1`, four at
+a time beside three other simulations, so each figure is slower than on an
+idle machine) and put the times through the order in which signoff starts
+the runs.
+
+| Bench | tt (s) | ss_cold (s) | ff_hot (s) |
+|---|---|---|---|
+| top | 470 | 475 | 421 |
+| glitch | 313 | 346 | 322 |
+| model (wall; CPU about twice that) | 203 | 226 | 170 |
+| startup | 205 | 224 | 216 |
+| powerdown | 143 | 156 | 119 |
+| settle | 134 | 148 | 127 |
+| stability | 92 | 101 | 94 |
+| linearity, one sample | about 45 | about 90 | about 50 |
+
+The glitch rows are the project's own and come last, so the glitch runs
+start only when the top runs free their cores, and they end the spec runs.
+Everything started before them sets when that is, and the 60 linearity
+samples are the largest share.
+
+The linearity sweep at ss_cold took 74 s alone against 25 s at tt with the
+same 6300 Newton iterations: Sparse spent 47 s factoring against 6 s, its
+pivot order filling in badly at that corner. Run by hand with ngspice on the
+deck that signoff wrote for ss_cold sample 1:
+
+| Options added | Wall time (s) | Factor time (s) | Largest change of any code's output |
+|---|---|---|---|
+| none | 74 | 47.4 | |
+| `pivrel=1e-2` | 83 | 51.0 | |
+| `pivrel=1e-4` | 78 | 48.4 | |
+| `klu` | stopped at the third code, singular matrix | | |
+| `klu rshunt=1e15` | 27 | 3.3 | 0.01 uV |
+| `klu rshunt=1e12` | 25 | 3.7 | 1.1 uV |
+| `rshunt=1e12` | 34 | 8.3 | 1.1 uV |
+
+## Changes
+- benches/linearity.sp uses KLU with a 1e15 Ohm shunt on every node. All 60
+  samples at the three corners converge with the figures of the last CI run
+  (DNL 0.028, 0.027, 0.034 LSB and INL 0.79, 0.78, 0.77 LSB), in about 30 s
+  a sample, and so does the nominal sweep at all ten crossings, each figure
+  within 0.0001 LSB of runs/crossings.txt.
+- benches/startup.sp drops the 5 fF pin capacitors on CLK and EN, which cost
+  the top bench two fifths of its time points, and uses KLU with the same
+  shunt (KLU alone stopped at 2 us). At tt it took 96 s against 205 s, with
+  start_ns 383.11 against 382.97 ns; 397.4 and 371.9 ns at ss_cold and
+  ff_hot.
+- The glitch bench raises EN at 1.026 us instead of 2.026 us and steps the
+  code from 4.5 us, 1.5 us earlier, since READY is high by 4.0 us at every
+  corner and crossing. At ss_cold its peak is 0.14521 against 0.14522 LSB
+  with 6 % fewer time points.
+
+Put through the same start order, these take the spec runs from about
+1230 s to about 960 s on the times above.
