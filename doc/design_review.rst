@@ -340,11 +340,15 @@ instantiates it.
      - The stability bench drives every gate through 1 kOhm: phase
        margins (even, odd, output) 91.9, 91.9, 77.5 deg at tt and 84.9,
        84.9, 73.6 deg at ff_hot. A linearity sweep through the macro's
-       own level shifters and DVDD monitor found no operating point at tt
-       and stopped at code 384 at ff_hot, so linearity still drives the
-       trees through 100 Ohm from AVDD-level sources; that stays open
-       (signoff/pending, linearity_shifters).
-     - ``linearity``, ``stability`` at every corner.
+       own level shifters and DVDD monitor found no operating point at tt.
+       With the monitor's hold output as a static level through 1 kOhm and
+       the ten real shifters driving the trees, the sweep converges at
+       every corner and agrees with the CI sweep within 0.0011 LSB in INL,
+       DNL and smallest step, but takes about 25 times as long, so the 60
+       CI samples still drive the trees through 100 Ohm from AVDD-level
+       sources (signoff/pending, linearity_shifters).
+     - ``linearity``, ``stability`` at every corner; ``make
+       linearity_shifters`` (runs/linearity_shifters.txt).
    * - D7
      - SFDR is the nominal model only; model_settle is checked only on the
        fitted full-scale step.

@@ -278,6 +278,7 @@ their output in runs/:
 | `make blocks` (or `make BLOCK`) | every block bench at tt, ss_cold and ff_hot | runs/BLOCK.txt |
 | `make crossings` | each block's shortest bench, stability and linearity at ten crossings | runs/crossings.txt |
 | `make avdd_ramp` | the whole circuit on a 100 us AVDD ramp with EN high and the references up first | runs/avdd_ramp.txt |
+| `make linearity_shifters` | the linearity sweep with the code bits through the macro's level shifters, beside the CI sweep, one nominal sample a corner | runs/linearity_shifters.txt |
 | `make picture` | the layout picture in doc/ | doc/fine_core.png |
 | `make curves` | linearity at ff_hot with 20 samples, settle at three corners, top at tt; the datasheet's curves | runs/curves.txt, doc/*.png |
 | `make model_records` | the model's block runs at tt with 30 mismatch samples, 1000 model draws, spectra | runs/model.txt, runs/model_draws.csv, doc/model_*.png |

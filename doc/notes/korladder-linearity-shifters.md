@@ -34,14 +34,34 @@ sweep (run by hand in build/, for the search only):
   code 0 also failed at the first point (AVDD 33 mV).
 
 ## Fix
-None yet. The bench is back to AVDD-level sources through 100 Ohm, with its
-dac_core instance renamed (see the operating-point note). A way forward is
-to take the monitor's DC trouble apart first (its kick node is held only by
-the diode XPD at zero current), then to give the sweep a per-point budget
-that does not fall back to gmin stepping at each latch flip.
+The monitor is left out and its hold output is a static level through
+1 kOhm, while the ten real shifters drive the trees from DVDD-level code bits
+through 1 kOhm (benches/linearity_shifters.sp). The operating point then
+converges at tt and ff_hot; at ss_cold it needs a nodeset on every latch at
+code 0. Each Gray step flips one latch, which takes Newton about a hundred
+iterations: with the default itl2 of 50 every step fell back to gmin
+stepping, and with itl2=300 a step takes about 1.3 s. The sweep therefore
+takes about 25 times as long as the linearity bench, about 25 minutes a
+sample, far beyond what CI can spend on 60 samples.
 
 ## Result
-The linearity rows still rest on the AVDD-level sources. The stability bench
-now drives every gate through 1 kOhm (pm_even, pm_odd, pm_out 91.9, 91.9,
-77.5 deg at tt, 95.1, 95.1, 79.7 at ss_cold and 84.9, 84.9, 73.6 at ff_hot,
+`make linearity_shifters` runs both sweeps with one nominal sample at each
+corner and records them in runs/linearity_shifters.txt. Both converge at every corner:
+
+| Corner | INL, shifters / CI sweep (LSB) | DNL, shifters / CI sweep (LSB) | Smallest step, shifters / CI sweep (LSB) |
+|---|---|---|---|
+| tt | 0.0293 / 0.0299 | 0.00230 / 0.00229 | 0.99989 / 0.99883 |
+| ss_cold | 0.0155 / 0.0155 | 0.00187 / 0.00189 | 0.99993 / 0.99915 |
+| ff_hot | 0.1703 / 0.1704 | 0.00951 / 0.00938 | 0.99270 / 0.99256 |
+
+The two sweeps agree within 0.0011 LSB in every figure, so the shifters'
+drive of the tree gates moves no static figure that the rows judge. The
+shifter sweep took 11 minutes at ff_hot and about 50 minutes at tt and
+ss_cold, beside other runs.
+
+The linearity rows still rest on the AVDD-level sources, and the sweep
+through the shifters stays a record outside CI. The stability bench drives
+every gate through 1 kOhm (pm_even, pm_odd, pm_out 91.9, 91.9, 77.5 deg at
+tt, 95.1, 95.1, 79.7 at ss_cold and 84.9, 84.9, 73.6 at ff_hot,
 `signoff sim signoff/korladder.toml stability --corner C`).
+
