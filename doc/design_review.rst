@@ -260,7 +260,9 @@ instantiates it.
        figures to 0.1 %. signoff notes that the powerdown bench's operating
        point comes from ngspice's transient fallback; its supplies start at
        0 V and ramp, and its currents are averaged after 5 us.
-     - .ci/run prints its wall and CPU time.
+     - .ci/run prints its wall and CPU time. The clean-clone run of commit
+       0054e67 took 1511 s and 131 minutes of CPU, with the linearity
+       sweep and the startup bench on KLU.
    * - D1
      - Code 511 to 512 and back at tt, whole circuit: VOUT dips 48 LSB and
        overshoots 17 LSB (2.3 nV*s); the shifters' true and complement edges

@@ -95,14 +95,12 @@ yield, and the model's spectra, in runs/model.txt.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit ef4a504 (one
+Every figure below is from the clean-clone CI run of commit 0054e67 (one
 `signoff run` of signoff/korladder.toml and of signoff/fine_core.toml, both
-SIGNOFF PASS). The CI run of commit 7ecb573, before the top and glitch decks
-took a looser XSPICE truncation tolerance, gave the same values to the digits
-shown except the glitch rows at ff_hot (1.31 LSB and 0.084 nV*s). The run of
-commit 4e4da18 also gave them for every row but the linearity rows, where one
-sample at tt found no operating point
-([the sag and ramp note](doc/notes/bias-detector-sag.md)).
+SIGNOFF PASS). The run of commit ef4a504, before the linearity and startup
+benches moved to KLU and the glitch bench was shortened, gave the same values
+to the digits shown except bias start-up at ss_cold (398 ns) and the nominal
+SFDR at tt (79.4 dB).
 fine_core is simulated from its extracted layout wherever a bench
 instantiates it (linearity, settle, top, glitch, powerdown, model, and the
 core_settle row); the other blocks are schematics with the kit's junction
@@ -121,7 +119,7 @@ fixed-seed mismatch samples at each corner. The datasheet's electrical table
 | Wake-up (us) | 3.0 | 2.85 | 2.90 | 2.85 | met |
 | READY margin (ns) | > 0 | 541 | 316 | 683 | met |
 | Phase margin, even / odd / output (deg) | 55 | 92 / 92 / 79 | 95 / 95 / 80 | 85 / 85 / 75 | met |
-| Bias start-up (ns) | 500 | 383 | 398 | 372 | met |
+| Bias start-up (ns) | 500 | 383 | 397 | 372 | met |
 | Power-down current (nA) | 200 | | | 170 | met |
 | Power-down output (mV) | 1 | 0.0002 | 0.0000 | 0.0036 | met |
 | Active current (uA) | 600 | 548 | | | met |
@@ -129,7 +127,7 @@ fixed-seed mismatch samples at each corner. The datasheet's electrical table
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
 | Sequencer flow: routing violations, setup and hold slack (ns) | 0, > 0, > 0 | 0, 9.50, 0.116 | | | met |
 | Model against transistors, settling, worse edge (%) | 15 | 2.07 | 1.76 | 8.73 | met |
-| SFDR, 10 kHz at 1 MS/s, nominal model without mismatch (dB), stretch | 60 | 79.4 | 78.7 | 79.3 | met |
+| SFDR, 10 kHz at 1 MS/s, nominal model without mismatch (dB), stretch | 60 | 79.2 | 78.7 | 79.3 | met |
 | Code-change glitch, peak (LSB), own row | 4 | 0.19 | 0.15 | 1.37 | met |
 | Code-change glitch, area (nV*s), own row | 0.3 | 0.049 | 0.019 | 0.086 | met |
 
@@ -167,7 +165,7 @@ whole circuit 511 to 512 and back, 31 to 32 and back, and 0 to 1023 and back,
 and prints the peak and area of the output outside the interval between the
 old and new levels, worst over the steps. Its two rows (peak at most 4 LSB,
 area at most 0.3 nV*s) are the project's own and gate CI at every corner.
-In the CI run of ef4a504 the worst peak is 0.19, 0.15 and 1.37 LSB and the
+In the CI run of 0054e67 the worst peak is 0.19, 0.15 and 1.37 LSB and the
 worst area 0.049, 0.019 and 0.086 nV*s at tt, ss_cold and ff_hot. Without the
 hold the review measured about 48 LSB at tt.
 
@@ -175,7 +173,7 @@ The hold costs settling time, because the output buffer starts to move only
 when the switch closes, 250 ns after the sampling edge at the 20 MHz clock.
 The settle bench times each step from its sampling edge, one period before
 the register moves. The worse full-scale edge now settles in 514, 683 and
-477 ns at tt, ss_cold and ff_hot (CI run of 7ecb573), against 437, 621 and
+477 ns at tt, ss_cold and ff_hot (CI run of 0054e67), against 437, 621 and
 431 ns before the hold was placed.
 
 ### Crossings
@@ -249,17 +247,18 @@ a command entry that runs the testbench and looks for its failure message.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit ef4a504 with an empty HOME took 1831 s
-(30.5 minutes) of wall time on 8 cores and 162.8 minutes of CPU, on an
+`.ci/run` on a clean clone of commit 0054e67 with an empty HOME took 1511 s
+(25.2 minutes) of wall time on 8 cores and 131 minutes of CPU, on an
 otherwise idle machine, and ended SIGNOFF PASS for both configurations. The
 CPU time is within the 180 minutes that a 2-core machine needs to finish
-inside CI's 120-minute limit; the wall time misses the 30-minute aim by 31 s
-and stands in signoff/pending. signoff starts the runs in the order of the
-rows, so the 60 linearity samples take the first ten minutes, the top bench
-at three corners follows, and the planted coarse-string fault then runs the
-top bench at tt once more. The run of commit 7ecb573 took 2044 s and 177.6
-minutes of CPU, and that of 4e4da18 spent 2830 s in the korladder spec runs
-and faults alone ([the CI time note](doc/notes/korladder-ci-time.md)).
+inside CI's 120-minute limit. The korladder spec runs took 1064 s and its
+planted faults 424 s, most of it the coarse-string fault's top run at tt;
+the fine_core run went on beside them. signoff starts the runs in the order
+of the rows, so the 60 linearity samples go first and the project's own
+glitch rows last. The linearity sweep on KLU (about 30 s a sample against up
+to 90 s) took most of the gain over the run of ef4a504 (1831 s, 162.8
+minutes of CPU); [the CI time note](doc/notes/korladder-ci-time.md) has the
+bench times.
 
 ## Use
 

@@ -133,31 +133,31 @@ The source column says what was simulated:
 <!-- electrical table: written by tools/datasheet.py -->
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Source | Run |
 |---|---|---|---|---|---|---|---|
-| DNL (LSB) | ≤ 0.5 | 0.02817 | 0.02749 | 0.0341 | 0.4659 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| End-point INL (LSB) | ≤ 1.5 | 0.7926 | 0.7811 | 0.7701 | 0.7074 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| Smallest step between adjacent codes (LSB) | ≥ 0 | 0.9718 | 0.9725 | 0.9659 | 0.9659 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| Full-scale settling to 0.5 LSB, whole circuit, worse edge (ns) | ≤ 1000 | 514 | 683 | 477 | 317 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| Wake-up, EN to VOUT within 1 LSB with READY high (us) | ≤ 3 | 2.849 | 2.9 | 2.849 | 0.1005 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| READY after VOUT within 0.5 LSB (ns) | ≥ 0 | 541.1 | 315.9 | 682.7 | 315.9 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| Phase margin, even interstage buffer (deg) | ≥ 55 | 91.86 | 95.12 | 84.94 | 29.94 | schematic | signoff run signoff/korladder.toml, commit ef4a504 |
-| Phase margin, odd interstage buffer (deg) | ≥ 55 | 91.87 | 95.13 | 84.94 | 29.94 | schematic | signoff run signoff/korladder.toml, commit ef4a504 |
-| Phase margin, output buffer (deg) | ≥ 55 | 78.56 | 80.47 | 75.06 | 20.06 | schematic | signoff run signoff/korladder.toml, commit ef4a504 |
-| Bias start-up to 2 % of final current (ns) | ≤ 500 | 383 | 397.5 | 371.7 | 102.5 | schematic | signoff run signoff/korladder.toml, commit ef4a504 |
-| Power-down current from AVDD (nA) | ≤ 200 | - | - | 170.1 | 29.93 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| VOUT when powered down (mV) | ≤ 1 | 0.0001664 | 0.000001858 | 0.003634 | 0.9964 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| Active current from AVDD, 1 MS/s updates (uA) | ≤ 600 | 547.6 | - | - | 52.43 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| Code error at the end of each update, typical (LSB) | ≤ 1 | 0.02563 | - | - | 0.9744 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| Code error at the end of each update (LSB) | ≤ 1 | 0.02563 | 0.04144 | 0.1569 | 0.8431 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| Model against transistors, full-scale settling (%) | ≤ 15 | 2.066 | 1.757 | 8.73 | 6.27 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit ef4a504 |
-| SFDR, 10 kHz tone at 1 MS/s, nominal model without mismatch (dB), stretch | ≥ 60 | 79.4 | 78.74 | 79.35 | 18.74 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit ef4a504 |
-| Sequencer testbench failures | ≤ 0 | 0 | - | - | 0 | RTL | signoff run signoff/korladder.toml, commit ef4a504 |
-| Sequencer outputs unknown after reset | ≤ 0 | 0 | - | - | 0 | RTL | signoff run signoff/korladder.toml, commit ef4a504 |
-| Sequencer routing violations | ≤ 0 | 0 | - | - | 0 | routed netlist | signoff run signoff/korladder.toml, commit ef4a504 |
-| Sequencer setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 9.505 | - | - | 9.505 | routed netlist | signoff run signoff/korladder.toml, commit ef4a504 |
-| Sequencer hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.1157 | - | - | 0.1157 | routed netlist | signoff run signoff/korladder.toml, commit ef4a504 |
-| Code-change glitch, peak outside the old-to-new interval, own row (LSB) | ≤ 4 | 0.1898 | 0.1452 | 1.374 | 2.626 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| Code-change glitch, area outside the old-to-new interval, own row (nV*s) | ≤ 0.3 | 0.0488 | 0.01911 | 0.08589 | 0.2141 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit ef4a504 |
-| Full-scale settling to 0.5 LSB, fine core alone, worse edge (ns) | ≤ 1000 | 451 | 636 | 450 | 364 | extracted | signoff run signoff/fine_core.toml, commit ef4a504 |
+| DNL (LSB) | ≤ 0.5 | 0.02817 | 0.02749 | 0.0341 | 0.4659 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| End-point INL (LSB) | ≤ 1.5 | 0.7926 | 0.7811 | 0.7701 | 0.7074 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| Smallest step between adjacent codes (LSB) | ≥ 0 | 0.9718 | 0.9725 | 0.9659 | 0.9659 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| Full-scale settling to 0.5 LSB, whole circuit, worse edge (ns) | ≤ 1000 | 514 | 683 | 477 | 317 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| Wake-up, EN to VOUT within 1 LSB with READY high (us) | ≤ 3 | 2.849 | 2.9 | 2.849 | 0.1005 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| READY after VOUT within 0.5 LSB (ns) | ≥ 0 | 541.1 | 315.9 | 682.7 | 315.9 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| Phase margin, even interstage buffer (deg) | ≥ 55 | 91.86 | 95.12 | 84.94 | 29.94 | schematic | signoff run signoff/korladder.toml, commit 0054e67 |
+| Phase margin, odd interstage buffer (deg) | ≥ 55 | 91.87 | 95.13 | 84.94 | 29.94 | schematic | signoff run signoff/korladder.toml, commit 0054e67 |
+| Phase margin, output buffer (deg) | ≥ 55 | 78.56 | 80.47 | 75.06 | 20.06 | schematic | signoff run signoff/korladder.toml, commit 0054e67 |
+| Bias start-up to 2 % of final current (ns) | ≤ 500 | 383.1 | 397.4 | 371.9 | 102.6 | schematic | signoff run signoff/korladder.toml, commit 0054e67 |
+| Power-down current from AVDD (nA) | ≤ 200 | - | - | 170.1 | 29.93 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| VOUT when powered down (mV) | ≤ 1 | 0.0001664 | 0.000001858 | 0.003634 | 0.9964 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| Active current from AVDD, 1 MS/s updates (uA) | ≤ 600 | 547.6 | - | - | 52.43 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| Code error at the end of each update, typical (LSB) | ≤ 1 | 0.02563 | - | - | 0.9744 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| Code error at the end of each update (LSB) | ≤ 1 | 0.02563 | 0.04144 | 0.1569 | 0.8431 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| Model against transistors, full-scale settling (%) | ≤ 15 | 2.066 | 1.757 | 8.73 | 6.27 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit 0054e67 |
+| SFDR, 10 kHz tone at 1 MS/s, nominal model without mismatch (dB), stretch | ≥ 60 | 79.25 | 78.74 | 79.35 | 18.74 | model from block runs, extracted fine_core | signoff run signoff/korladder.toml, commit 0054e67 |
+| Sequencer testbench failures | ≤ 0 | 0 | - | - | 0 | RTL | signoff run signoff/korladder.toml, commit 0054e67 |
+| Sequencer outputs unknown after reset | ≤ 0 | 0 | - | - | 0 | RTL | signoff run signoff/korladder.toml, commit 0054e67 |
+| Sequencer routing violations | ≤ 0 | 0 | - | - | 0 | routed netlist | signoff run signoff/korladder.toml, commit 0054e67 |
+| Sequencer setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 9.505 | - | - | 9.505 | routed netlist | signoff run signoff/korladder.toml, commit 0054e67 |
+| Sequencer hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.1157 | - | - | 0.1157 | routed netlist | signoff run signoff/korladder.toml, commit 0054e67 |
+| Code-change glitch, peak outside the old-to-new interval, own row (LSB) | ≤ 4 | 0.1901 | 0.1452 | 1.372 | 2.628 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| Code-change glitch, area outside the old-to-new interval, own row (nV*s) | ≤ 0.3 | 0.04916 | 0.01918 | 0.0858 | 0.2142 | extracted fine_core, schematic blocks | signoff run signoff/korladder.toml, commit 0054e67 |
+| Full-scale settling to 0.5 LSB, fine core alone, worse edge (ns) | ≤ 1000 | 451 | 636 | 450 | 364 | extracted | signoff run signoff/fine_core.toml, commit 0054e67 |
 <!-- end of electrical table -->
 
 ## Curves
@@ -226,7 +226,7 @@ of each update period, so they show the static transfer only.
 
 ## Behaviour
 
-Figures in this section are from the clean-clone CI run of commit ef4a504
+Figures in this section are from the clean-clone CI run of commit 0054e67
 (one `signoff run` of each configuration) unless another run is named.
 
 ### Code updates
@@ -234,7 +234,7 @@ Figures in this section are from the clean-clone CI run of commit ef4a504
 The sequencer takes CODE on every rising edge of CLK and passes it through
 the level shifters to the trees. The sequencer is timed with CODE arriving
 1 to 10 ns after a rising CLK edge, and the routed sequencer meets its
-constraints with 9.50 ns of setup and 0.098 ns of hold slack on its worst
+constraints with 9.50 ns of setup and 0.116 ns of hold slack on its worst
 paths. VOUT then settles within 1 us. The worse full-scale edge settles to
 0.5 LSB in 683 ns (ss_cold), and the code error at the end of each 1 us
 update period is at most 0.16 LSB (ff_hot).

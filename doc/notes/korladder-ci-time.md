@@ -40,8 +40,6 @@ We ran the top deck of the CI run of 7ecb573 at tt by hand with ngspice, four co
 ## Second attempt
 The top and glitch decks now set `xtrtol=4`. With `signoff sim signoff/korladder.toml BENCH --corner C` at the three corners (six runs at once) both converged everywhere. READY margin, code error and active current moved by under 0.02 %, and the glitch peak at ff_hot by 5 % (1.374 against 1.309 LSB, limit 4). The clean-clone CI run of commit ef4a504 took 1831 s of wall time and 162.8 minutes of CPU, which still misses the 30-minute aim by 31 s. The spec runs took 1424 s and the faults 391 s.
 
-As built: [korladder](../../README.md).
-
 ## Third attempt
 We timed every bench of the korladder configuration once at each locked
 corner (`signoff sim signoff/korladder.toml BENCH --corner C -j 1`, four at
@@ -98,3 +96,14 @@ deck that signoff wrote for ss_cold sample 1:
 
 Put through the same start order, these take the spec runs from about
 1230 s to about 960 s on the times above.
+
+## Result
+The clean-clone CI run of commit 0054e67 took 1511 s of wall time and
+131 minutes of CPU, against 1831 s and 162.8 minutes for ef4a504, with the
+same figures to the digits of the README except bias start-up at ss_cold
+(397.4 against 397.5 ns) and the nominal SFDR at tt (79.2 against 79.4 dB).
+The korladder spec runs took 1064 s against 1424 s, and its planted faults
+424 s against 391 s. The 30-minute aim is met with about five minutes to
+spare.
+
+As built: [korladder](../../README.md).

@@ -82,7 +82,7 @@ The same configuration runs the stock OpenROAD flow on the sequencer as the comm
 | flow_setup | flow.setup_slack_ns | >= 0 ns |
 | flow_hold | flow.hold_slack_ns | >= 0 ns |
 
-The korladder README (Results) gives 0 failures and 0 unknown outputs, and 0 routing violations with 9.50 ns of setup and 0.098 ns of hold slack, from one `signoff run signoff/korladder.toml`.
+The korladder README (Results) gives 0 failures and 0 unknown outputs, and 0 routing violations with 9.50 ns of setup and 0.116 ns of hold slack, from one `signoff run signoff/korladder.toml` (the clean-clone CI run of commit 0054e67).
 
 ## Problem notes
 
