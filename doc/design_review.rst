@@ -346,7 +346,7 @@ instantiates it.
        With the monitor's hold output as a static level through 1 kOhm and
        the ten real shifters driving the trees, the sweep converges at
        every corner and agrees with the CI sweep within 0.0011 LSB in INL,
-       DNL and smallest step, but takes about 25 times as long, so the 60
+       DNL and smallest step, but takes 20 to 100 times as long, so the 60
        CI samples still drive the trees through 100 Ohm from AVDD-level
        sources (signoff/pending, linearity_shifters).
      - ``linearity``, ``stability`` at every corner; ``make

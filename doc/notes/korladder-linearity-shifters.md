@@ -40,9 +40,9 @@ through 1 kOhm (benches/linearity_shifters.sp). The operating point then
 converges at tt and ff_hot; at ss_cold it needs a nodeset on every latch at
 code 0. Each Gray step flips one latch, which takes Newton about a hundred
 iterations: with the default itl2 of 50 every step fell back to gmin
-stepping, and with itl2=300 a step takes about 1.3 s. The sweep therefore
-takes about 25 times as long as the linearity bench, about 25 minutes a
-sample, far beyond what CI can spend on 60 samples.
+stepping, and with itl2=300 a step takes up to about 3 s. The sweep
+therefore takes 20 to 100 times as long as the linearity bench, 11 to
+50 minutes a sample, far beyond what CI can spend on 60 samples.
 
 ## Result
 `make linearity_shifters` runs both sweeps with one nominal sample at each
