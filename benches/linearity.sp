@@ -76,7 +76,7 @@ Cbias_ok bias_ok 0 5f
 * KLU factors the matrix up to eight times faster than Sparse, whose pivot
 * order fills in badly at ss_cold. Alone it stops within the first codes on
 * a singular matrix; a 1e15 Ohm shunt on every node cures that and moves no
-* code's output by more than 0.01 uV.
+* code's output by more than 0.01 uV (ss_cold, sample 1).
 .options klu rshunt=1e15
 
 * Newton finds no operating point at fs, -40 C with the extracted core

@@ -62,7 +62,7 @@ Ren en_source en_pin 1k
 
 * CLK and EN carry no pin capacitor, as in the top bench. KLU needs the 1e15
 * Ohm shunt on every node, without which it stops at 2 us on a singular
-* matrix; the shunt adds about 2 pA to the power-down current.
+* matrix; the shunt adds about 2 pA to the power-down current at tt.
 .options method=gear reltol=1e-4 klu rshunt=1e15
 .tran 1n 45u 0 2n
 .save i(vmeter_even) i(vmeter_odd) i(vmeter_out) i(vavdd) v(bias_ok) v(buf_en) v(avdd) v(dvdd) v(xbias.rs)
