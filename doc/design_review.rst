@@ -3,12 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it
 (findings R1 to R9), and a second reading of the plan and specification added
-S1 to S4. A review of the first cut, with a few single-corner runs of its
-own, added C1 to C11. A review of the signed-off design added D1 to D15, and
-a reading of the revised plan E1 to E5; rows that the next round of margin
-work (current, wake-up, power-down, supply rejection, a compact core) takes
-say so. Each other finding below was worked into the design; the last column
-names the bench or test of this project that covers it. Figures come
+S1 to S4. A review of the first cut, with a few single-corner runs of its own,
+added C1 to C11. A review of the signed-off design added D1 to D15, a reading
+of the revised plan E1 to E5, and a reading of the datasheet's wake-up text
+against the project's records W1; rows that the next round of margin work
+(current, wake-up, power-down, supply rejection, a compact core) takes say so.
+Each other finding below was worked into the design or its datasheet; the last
+column names the bench or test of this project that covers it. Figures come
 from ``signoff sim`` on the schematic unless a row says otherwise; rows C1 on
 were run with fine_core extracted from its drawn layout where the bench
 instantiates it.
@@ -472,3 +473,9 @@ instantiates it.
      - No fix in this round; the margin work charges pb in the bias window
        or with a bias boost.
      - Taken by the margin work.
+   * - W1
+     - The datasheet gave the top bench's 316 ns READY margin as a bound
+       (196 ns on the AVDD ramp) and no REFTOP steady time before EN.
+     - moderate
+     - Least recorded margin and 4.1 us steady REFTOP stated.
+     - ``make avdd_ramp``.

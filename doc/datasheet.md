@@ -86,11 +86,13 @@ and every digital input through 1 kOhm with 1 ns edges. The coarse string
 draws about 0.13 mA from REFTOP in operation (117 to 139 uA in `make
 avdd_ramp`, runs/avdd_ramp.txt).
 
-REFTOP and REFBOT must be settled before EN rises. The pin rule below makes
-REFTOP after AVDD the ordinary power-up order, and the DAC's output is right
-only once both references are. bias_ok includes a REFTOP-present check, and
-each of its rises restarts the wake-up count, but a reference still moving
-after READY moves VOUT with it.
+REFTOP and REFBOT must be settled before EN rises, and for the 3.0 us wake-up
+REFTOP must have been steady for at least 4.1 us. bias_ok waits until REFTOP
+has stopped rising, which after a reference ramp takes up to 4.1 us (`make
+avdd_ramp`). The pin rule below makes REFTOP after AVDD the ordinary power-up
+order, and the DAC's output is right only once both references are. bias_ok
+includes a REFTOP-present check, and each of its rises restarts the wake-up
+count, but a reference still moving after READY moves VOUT with it.
 
 REFTOP and REFBOT must stay at or below AVDD + 0.3 V at all times, including
 power-up and power-down. A reference above AVDD forward-biases the PMOS
@@ -268,9 +270,13 @@ own rows, not the specification's.
 | 6 | READY rises, code register released | 36 periods (1.8 us) after buf_en |
 
 The wake-up from EN to VOUT within 1 LSB with READY high takes 2.85 us at tt,
-2.90 us at ss_cold and 2.85 us at ff_hot, against 3.0 us. READY rises 316 ns
-(ss_cold) or more after VOUT has settled to 0.5 LSB. CLK must run during the
-wake-up, since the sequencer counts its edges.
+2.90 us at ss_cold and 2.85 us at ff_hot, against 3.0 us. These figures hold
+with the references steady for at least 4.1 us before EN rises. In the top
+bench READY rises 316 ns (ss_cold) or more after VOUT has settled to 0.5 LSB.
+The least margin in the project's runs is 196 ns (ss_cold, EN high on the
+100 us AVDD ramp), and the margin is smaller with the drawn core's wire
+resistance, which these runs leave out. CLK must run during the wake-up,
+since the sequencer counts its edges.
 
 If bias_ok falls while the DAC is awake, buf_en and READY fall on the third
 CLK edge after it. The bias stays enabled, and the sequence restarts at
