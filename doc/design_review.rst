@@ -478,4 +478,4 @@ instantiates it.
        (196 ns on the AVDD ramp) and no REFTOP steady time before EN.
      - moderate
      - Least recorded margin and 4.1 us steady REFTOP stated.
-     - ``make avdd_ramp``.
+     - ``top``; ``make avdd_ramp``.
